@@ -1,0 +1,25 @@
+* loadstep: undershoot for a 10 to 50 mA step, 1.5 V range
+.include benches/harness.spice
+
+*--- timing
+.param t_enable=0.5u t_load=3u t_step=14u t_stop=18u span=1u
+.csparam t_step={t_step} t_stop={t_stop} span={span}
+
+*--- sources
+.param clock_rest=0 clock_other={vlogic} clock_cycles=0 sense_ac=0
+vsupply  vin_source  0  {vdd}
+ven      en_source   0  pwl(0 0 {t_enable} 0 {t_enable+1n} {vlogic})
+vsel     sel_source  0  {vlogic}
+iload    vout        0  pwl(0 0 {t_load} 0 {t_load+1u} 10m {t_step} 10m {t_step+1u} 50m)
+
+.control
+save vout
+tran 1n $&t_stop
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.dat v(vout)
+echo "step $&t_step" > loadstep.txt
+echo "stop $&t_stop" >> loadstep.txt
+echo "span $&span" >> loadstep.txt
+.endc
+.end

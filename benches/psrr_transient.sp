@@ -1,0 +1,28 @@
+* psrr_transient: supply rejection at 10 kHz and 25 mA, clock running
+
+.include benches/harness.spice
+
+*--- timing
+* One whole 10 kHz period is analysed, after one tenth of a period of
+* the sine has passed, so that the loop's own step has died away.
+.param t_enable=0.2u t_load=3u t_sine=10u t_start=20u t_stop=120u
+.csparam t_start={t_start} t_stop={t_stop}
+.options reltol=1e-4
+
+*--- sources
+.param clock_rest=0 clock_other={vlogic} clock_cycles=0 sense_ac=0
+vsupply  vin_source  0  sin({vdd} 50m 10k {t_sine})
+ven      en_source   0  pwl(0 0 {t_enable} 0 {t_enable+1n} {vlogic})
+vsel     sel_source  0  {high_range*vlogic}
+iload    vout        0  pwl(0 0 {t_load} 0 {t_load+1u} 25m)
+
+.control
+save vin vout
+tran 1n $&t_stop
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_transient.dat v(vin) v(vout)
+echo "start $&t_start" > psrr_transient.txt
+echo "frequency 10e3" >> psrr_transient.txt
+.endc
+.end

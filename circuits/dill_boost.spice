@@ -1,0 +1,30 @@
+*======================================================================
+* dill_boost.spice  charge-pump boosted NMOS LDO, top level
+*======================================================================
+
+.subckt dill_boost VIN VOUT SENSE GND EN SEL CLK VREF IBIAS VPUMP
+
+*---------------------------------------------------------------------
+* Blocks
+*---------------------------------------------------------------------
+xclock    VIN VPUMP GND CLK EN SEL PH1 PH2 ENH ENHB SELH SELHB ENB  clock_gen
+xpump     VIN PH1 PH2 VPUMP GND                                     charge_pump
+xamp      VPUMP GND VREF FB GATE IBIAS ENH ENHB ENB                 error_amp
+xpass     VIN GATE VOUT GND                                         pass_device
+xdivider  SENSE FB SELH SELHB GND                                   feedback_divider
+
+*---------------------------------------------------------------------
+* Routing
+*---------------------------------------------------------------------
+* wire estimate
+cwgate   GATE   GND  300f
+* wire estimate
+cwph1    PH1    GND  100f
+* wire estimate
+cwph2    PH2    GND  100f
+* wire estimate
+cwfb     FB     GND  30f
+* wire estimate
+cwsense  SENSE  GND  50f
+
+.ends dill_boost

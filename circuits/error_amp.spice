@@ -1,0 +1,113 @@
+*======================================================================
+* error_amp.spice  two-stage Miller error amplifier on the pumped rail
+*======================================================================
+
+.subckt error_amp VPUMP GND INP INN OUT IBIAS ENH ENHB ENB
+
+*---------------------------------------------------------------------
+* Bias
+*---------------------------------------------------------------------
+xmnb0   IBIAS  IBIAS  GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=2   nf=2   ad=0.6    as=0.6    pd=5.2    ps=5.2
+
+* The tail branch is source-degenerated, so its current rises about 25 %
+* from -40 C to 125 C. This holds the pair's gm, and the loop UGF with it,
+* inside its window at both slow corners.
+xmnb1   PBIAS  IBIAS  BDEG   GND    sky130_fd_pr__nfet_g5v0d10v5  w=16   l=2   nf=4   ad=2.4    as=2.4    pd=18.4   ps=18.4
+xrdeg   BDEG   GND    GND   sky130_fd_pr__res_high_po_0p35  l=34
+xmpb0   PBIAS  PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=4   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+*---------------------------------------------------------------------
+* Soft start
+*---------------------------------------------------------------------
+* 146 kOhm plus the outside 10 kOhm into 6.7 pF, about 1.05 us
+xrss1   INP    REFSS  GND   sky130_fd_pr__res_high_po_0p35  l=146
+xcss    REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=57  l=57
+xmnss   REFSS  ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+*---------------------------------------------------------------------
+* First stage
+*---------------------------------------------------------------------
+* tail 8 uA at 27 C, four times the bias branch
+xmtail  TAIL   PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=16   l=4   nf=4   ad=2.4    as=2.4    pd=18.4   ps=18.4
+
+* 400 um2 a device for offset
+xmp1    V1     REFSS  TAIL   VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
+xmp2    MIR    INN    TAIL   VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
+
+* long mirror, gm about 0.4 of the pair's
+xmn1    MIR    MIR    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=8    l=6   nf=1   ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmn2    V1     MIR    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=8    l=6   nf=1   ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+*---------------------------------------------------------------------
+* Replica branch
+*---------------------------------------------------------------------
+* one finger of the second-stage PMOS and half the mirror device,
+* each near its own current density at 2 uA
+xmprep  REPP   REPP   VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=10   l=1   nf=1   ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmpsw   REPP   ENHB   REPT   VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=0.5 nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xrrep1  REPT   REP1   GND   sky130_fd_pr__res_high_po_0p35  l=142
+xrrep2  REP1   REP2   GND   sky130_fd_pr__res_high_po_0p35  l=142
+xrrep3  REP2   REP3   GND   sky130_fd_pr__res_high_po_0p35  l=142
+xrrep4  REP3   REPN   GND   sky130_fd_pr__res_high_po_0p35  l=142
+xmnrep  REPN   REPN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=6   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+*---------------------------------------------------------------------
+* Level shift
+*---------------------------------------------------------------------
+* The source is mirrored through a long PMOS pair rather than from the
+* one-finger replica PMOS, because the source-sink mismatch current
+* lands on V1 and reads as input offset.
+xmnlh   LSP    REPN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=6   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmplh   LSP    LSP    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=6    l=6   nf=1   ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmpls   G2     LSP    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=6    l=6   nf=1   ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmnls   V1     REPN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=6   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* The switch opens R_LS when disabled, because G2 is then held at VPUMP
+* and V1 at GND. It matches the switch in series with R_REP.
+xmpsls  G2     ENHB   LST    VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=0.5 nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xrls1   LST    LS1    GND   sky130_fd_pr__res_high_po_0p35  l=142
+xrls2   LS1    LS2    GND   sky130_fd_pr__res_high_po_0p35  l=142
+xrls3   LS2    LS3    GND   sky130_fd_pr__res_high_po_0p35  l=142
+xrls4   LS3    V1     GND   sky130_fd_pr__res_high_po_0p35  l=142
+* C_LS is several times the Miller-loaded G2 node, so G2 follows V1
+* without a dip, and the R_LS C_LS corner sits near 0.1 MHz.
+xcls    G2     V1           sky130_fd_pr__cap_mim_m3_1      w=36  l=36
+
+*---------------------------------------------------------------------
+* Second stage
+*---------------------------------------------------------------------
+* moderate inversion for gm2 of 550 uS or more at 45 uA
+xmp3    OUT    G2     VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=200  l=1   nf=20  ad=30     as=30     pd=212    ps=212
+xmn3    OUT    IBIAS  GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=90   l=2   nf=18  ad=13.5   as=13.5   pd=100.8  ps=100.8
+
+*---------------------------------------------------------------------
+* Compensation
+*---------------------------------------------------------------------
+* Cc of 4 pF sets the UGF at 1.0 MHz (tt, 1.5 V range), between the
+* 0.6 MHz floor at ss_hot and the 1.3 MHz ceiling at ss_cold. Rz of
+* 14.6 kOhm puts the zero near 3 MHz, because a zero closer to 2 MHz lifts
+* the ss_cold UGF above its ceiling.
+xcc     OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=44  l=44
+xrz     CZ     V1     GND   sky130_fd_pr__res_high_po_0p69  l=30
+
+*---------------------------------------------------------------------
+* Power down
+*---------------------------------------------------------------------
+xmpoff1 PBIAS  ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmpoff2 LSP    ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmpoff3 G2     ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmnoff1 IBIAS  ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmnoff2 REPN   ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmnoff3 V1     ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* gate pull-down
+xmnoff4 OUT    ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* wire estimate
+cwv1    V1     GND    20f
+* wire estimate
+cwg2    G2     GND    20f
+* wire estimate
+cwout   OUT    GND    50f
+
+.ends error_amp

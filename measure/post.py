@@ -1,0 +1,198 @@
+#======================================================================
+# post.py  bench figures from the files each deck writes
+#======================================================================
+
+import math
+import os
+import sys
+
+from measure.waveform import (MeasureError, cycle_mean, dropout, error_pct,
+                              held_point_check, loop_margins, need, read_table,
+                              read_values, rejection_db, settle_time,
+                              settled_mean, signed_worst, overshoot_pct,
+                              tone_amplitude, undershoot)
+
+# settled: the last span's mean moved no more than this share of nominal
+SETTLED_SHARE = 0.001
+HELD_TOLERANCE_V = 0.020
+CLOCK_PERIOD = 50e-9
+
+
+def nominal(high_range):
+    if high_range not in (0, 1):
+        raise MeasureError(f"high_range must be 0 or 1, not {high_range:g}")
+    return 1.5 if high_range else 1.2
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+#----------------------------------------------------------------------
+# Benches
+#----------------------------------------------------------------------
+
+def regulate(folder):
+    values = read_values(os.path.join(folder, "regulate.txt"))
+    stop_low, stop_high, span = need(values, "stop_low", "stop_high", "span")
+    wave = read_table(os.path.join(folder, "regulate.dat"), ["time", "v(vout)"])
+    errors = []
+    for stop, level in ((stop_low, 1.2), (stop_high, 1.5)):
+        vout = settled_mean(wave["time"], wave["v(vout)"], stop, span,
+                            SETTLED_SHARE * level)
+        errors.append(error_pct(vout, level))
+    figure("vout_error_pct", signed_worst(errors))
+
+
+def accuracy(folder):
+    values = read_values(os.path.join(folder, "accuracy.txt"))
+    (span,) = need(values, "span")
+    segments = int(need(values, "segments")[0])
+    if segments < 1:
+        raise MeasureError("no segments")
+    wave = read_table(os.path.join(folder, "accuracy.dat"), ["time", "v(vout)"])
+    errors = []
+    for index in range(segments):
+        stop, high = need(values, f"stop{index}", f"high{index}")
+        level = nominal(int(high))
+        vout = settled_mean(wave["time"], wave["v(vout)"], stop, span,
+                            SETTLED_SHARE * level)
+        errors.append(error_pct(vout, level))
+    figure("error_max_pct", max(errors))
+    figure("error_min_pct", min(errors))
+
+
+def dropout_bench(folder):
+    values = read_values(os.path.join(folder, "dropout.txt"))
+    reference, span, ramp = need(values, "reference", "span", "ramp")
+    wave = read_table(os.path.join(folder, "dropout.dat"),
+                      ["time", "v(vin)", "v(vout)"])
+    time, vin, vout = wave["time"], wave["v(vin)"], wave["v(vout)"]
+    settled_mean(time, vout, reference, span, SETTLED_SHARE * 1.5)
+    figure("dropout_mv", 1e3 * dropout(time, vin, vout, reference, ramp, 0.01))
+
+
+def startup(folder):
+    values = read_values(os.path.join(folder, "startup.txt"))
+    enable, stop, span, high = need(values, "enable", "stop", "span", "high_range")
+    wave = read_table(os.path.join(folder, "startup.dat"), ["time", "v(vout)"])
+    time, vout = wave["time"], wave["v(vout)"]
+    final = settled_mean(time, vout, stop, span, SETTLED_SHARE * nominal(int(high)))
+    before = time < enable
+    figure("vout_before_enable_v", vout[before][-1])
+    figure("settle_us", 1e6 * settle_time(time, vout, enable, final, 0.02))
+    figure("overshoot_pct", overshoot_pct(time, vout, enable, final))
+
+
+def quiescent(folder):
+    values = read_values(os.path.join(folder, "quiescent.txt"))
+    stop, span = need(values, "stop", "span")
+    wave = read_table(os.path.join(folder, "quiescent.dat"), ["time", "i(vsupply)"])
+    time, current = wave["time"], -wave["i(vsupply)"]
+    cycles = round(span / CLOCK_PERIOD)
+    last = cycle_mean(time, current, stop, CLOCK_PERIOD, cycles)
+    before = cycle_mean(time, current, stop - span, CLOCK_PERIOD, cycles)
+    if abs(last - before) > 0.02 * abs(last):
+        raise MeasureError(f"input current not settled: {before:.4g} then {last:.4g} A")
+    figure("iq_ua", 1e6 * last)
+
+
+def loadstep(folder):
+    values = read_values(os.path.join(folder, "loadstep.txt"))
+    step, stop, span = need(values, "step", "stop", "span")
+    wave = read_table(os.path.join(folder, "loadstep.dat"), ["time", "v(vout)"])
+    time, vout = wave["time"], wave["v(vout)"]
+    before = settled_mean(time, vout, step, span, SETTLED_SHARE * 1.5)
+    figure("undershoot_mv", 1e3 * undershoot(time, vout, step, stop, before))
+
+
+def held_phases(folder):
+    """Each held phase's AC phasors, after the operating-point check."""
+    phases = {}
+    names = ("vpump", "top1", "top2")
+    for phase in ("a", "b"):
+        values = read_values(os.path.join(folder, f"held_{phase}.txt"))
+        transient = dict(zip(names, need(values, *[f"tran_{n}" for n in names])))
+        operating = dict(zip(names, need(values, *[f"op_{n}" for n in names])))
+        held_point_check(transient, operating, HELD_TOLERANCE_V)
+        columns = ["frequency"]
+        for node in ("v(vin)", "v(vout)", "v(sense)"):
+            columns += [node, node + ".imag"]
+        wave = read_table(os.path.join(folder, f"held_{phase}.dat"), columns)
+        phasor = {node: wave[node] + 1j * wave[node + ".imag"]
+                  for node in ("v(vin)", "v(vout)", "v(sense)")}
+        phases[phase] = (wave["frequency"], phasor)
+    return phases
+
+
+def psrr(folder):
+    results = []
+    for phase, (frequency, phasor) in held_phases(folder).items():
+        value = rejection_db(frequency, phasor["v(vout)"] / phasor["v(vin)"], 10e3)
+        figure(f"psrr_10k_{phase}_db", value)
+        results.append(value)
+    # linearized estimate with the clock held: the worse phase
+    figure("psrr_10k_db", min(results))
+
+
+def loop(folder):
+    margins, gains = [], []
+    for phase, (frequency, phasor) in held_phases(folder).items():
+        # injection between VOUT and SENSE: T = -VOUT/SENSE
+        crossing, margin, gain = loop_margins(
+            frequency, -phasor["v(vout)"] / phasor["v(sense)"])
+        figure(f"crossing_{phase}_mhz", crossing / 1e6)
+        figure(f"phase_margin_{phase}_deg", margin)
+        margins.append(margin)
+        if gain is None:
+            print(f"note: phase {phase} stays above -180 degrees over the sweep",
+                  file=sys.stderr)
+        else:
+            gains.append(gain)
+    # linearized estimates with the clock held: the worse phase
+    figure("phase_margin_deg", min(margins))
+    if gains:
+        figure("gain_margin_db", min(gains))
+
+
+def psrr_transient(folder):
+    values = read_values(os.path.join(folder, "psrr_transient.txt"))
+    start, frequency = need(values, "start", "frequency")
+    wave = read_table(os.path.join(folder, "psrr_transient.dat"),
+                      ["time", "v(vin)", "v(vout)"])
+    supply = tone_amplitude(wave["time"], wave["v(vin)"], frequency, start, 1)
+    output = tone_amplitude(wave["time"], wave["v(vout)"], frequency, start, 1)
+    figure("psrr_running_10k_db", 20 * math.log10(supply / output))
+
+
+BENCHES = {
+    "regulate": regulate,
+    "accuracy": accuracy,
+    "dropout": dropout_bench,
+    "psrr": psrr,
+    "loop": loop,
+    "startup": startup,
+    "quiescent": quiescent,
+    "loadstep": loadstep,
+    "psrr_transient": psrr_transient,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print("usage: python3 -m measure.post " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,425 @@
+#======================================================================
+# test_measure.py  known-answer tests of the bench measurements
+#======================================================================
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from measure import post
+from measure.waveform import (MeasureError, cycle_mean, dropout, error_pct,
+                              held_point_check, loop_margins, mean, read_table,
+                              read_values, rejection_db, settle_time,
+                              settled_mean, signed_worst, overshoot_pct,
+                              tone_amplitude, undershoot)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+#----------------------------------------------------------------------
+# Input files
+#----------------------------------------------------------------------
+
+def test_read_table_complex_columns():
+    table = read_table(os.path.join(CASES, "ac_two_nodes.dat"),
+                       ["frequency", "v(vout)", "v(vout).imag"])
+    assert table["frequency"][1] == 10.0
+    assert table["v(vout).imag"][1] == -0.25
+
+
+def test_read_table_missing_file():
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_table(os.path.join(CASES, "no_such_file.dat"), ["time"])
+
+
+def test_read_table_missing_column():
+    with pytest.raises(MeasureError, match="no column"):
+        read_table(os.path.join(CASES, "ac_two_nodes.dat"), ["v(gate)"])
+
+
+def test_read_table_garbled_row():
+    with pytest.raises(MeasureError, match="unparsed"):
+        read_table(os.path.join(CASES, "garbled.dat"), ["time"])
+
+
+def test_read_table_nan():
+    with pytest.raises(MeasureError, match="non-finite"):
+        read_table(os.path.join(CASES, "nan.dat"), ["time"])
+
+
+def test_read_values_garbled_line():
+    with pytest.raises(MeasureError, match="no number"):
+        read_values(os.path.join(CASES, "garbled_values.txt"))
+
+
+def test_read_values_missing_file():
+    with pytest.raises(MeasureError):
+        read_values(os.path.join(CASES, "no_such_file.txt"))
+
+
+#----------------------------------------------------------------------
+# Levels
+#----------------------------------------------------------------------
+
+def ramp_then_flat(level=1.2, settle=2e-6, stop=10e-6):
+    time = np.linspace(0, stop, 10001)
+    value = np.where(time < settle, level * time / settle, level)
+    return time, value
+
+
+def test_mean_of_line_is_midpoint():
+    time = np.linspace(0, 1, 11)
+    assert mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_settled_mean_known_level():
+    time, value = ramp_then_flat()
+    assert settled_mean(time, value, 10e-6, 1e-6, 1e-3) == pytest.approx(1.2)
+
+
+def test_settled_mean_refuses_a_ramp():
+    time, value = ramp_then_flat(settle=20e-6, stop=10e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_mean(time, value, 10e-6, 1e-6, 1e-3)
+
+
+def test_settled_mean_window_outside_run():
+    time, value = ramp_then_flat()
+    with pytest.raises(MeasureError, match="outside"):
+        settled_mean(time, value, 11e-6, 1e-6, 1e-3)
+
+
+def test_cycle_mean_cancels_ripple():
+    period = 50e-9
+    time = np.linspace(0, 2e-6, 40001)
+    current = 100e-6 + 50e-6 * np.sin(2 * np.pi * time / period)
+    assert cycle_mean(time, current, 2e-6, period, 20) == pytest.approx(100e-6, rel=1e-4)
+
+
+def test_error_pct_sign():
+    assert error_pct(1.23, 1.2) == pytest.approx(2.5)
+    assert error_pct(1.17, 1.2) == pytest.approx(-2.5)
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([-1.5, 0.7], -1.5), ([0.7, -1.5], -1.5),
+    ([1.5, -0.7], 1.5), ([-0.7, 1.5], 1.5),
+])
+def test_signed_worst_either_order(values, worst):
+    assert signed_worst(values) == worst
+
+
+def test_signed_worst_empty():
+    with pytest.raises(MeasureError):
+        signed_worst([])
+
+
+#----------------------------------------------------------------------
+# Steps
+#----------------------------------------------------------------------
+
+def first_order_step(tau=1e-6, start=2e-6, stop=20e-6, final=1.5, peak=0.0):
+    time = np.linspace(0, stop, 200001)
+    elapsed = np.clip(time - start, 0, None)
+    value = final * (1 - np.exp(-elapsed / tau))
+    value += peak * final * np.exp(-elapsed / tau) * np.sin(elapsed / tau)
+    return time, value
+
+
+def test_settle_time_first_order():
+    # within 2 %: ln(50) time constants
+    time, value = first_order_step()
+    assert settle_time(time, value, 2e-6, 1.5, 0.02) == pytest.approx(
+        math.log(50) * 1e-6, rel=1e-3)
+
+
+def test_settle_time_from_enable_not_zero():
+    time, value = first_order_step(start=5e-6)
+    assert settle_time(time, value, 5e-6, 1.5, 0.02) == pytest.approx(
+        math.log(50) * 1e-6, rel=1e-3)
+
+
+def test_settle_time_never():
+    time, value = first_order_step(tau=50e-6)
+    with pytest.raises(MeasureError):
+        settle_time(time, value, 2e-6, 1.5, 0.02)
+
+
+def test_overshoot_known_peak():
+    time = np.linspace(0, 10e-6, 1001)
+    value = np.where(time < 5e-6, 1.0, 1.2)
+    value[600] = 1.26
+    assert overshoot_pct(time, value, 0.0, 1.2) == pytest.approx(5.0)
+
+
+def test_overshoot_none_is_zero():
+    time, value = first_order_step()
+    assert overshoot_pct(time, value, 2e-6, 1.5) == 0.0
+
+
+def test_undershoot_known_dip():
+    time = np.linspace(0, 4e-6, 4001)
+    value = 1.5 - 0.1 * np.exp(-((time - 2e-6) / 0.2e-6) ** 2)
+    assert undershoot(time, value, 1e-6, 4e-6, 1.5) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_dropout_known_crossing():
+    # VIN falls 10 mV/us from 1.8 V; VOUT holds 1.5 V until VIN - 0.1 V
+    time = np.linspace(0, 40e-6, 40001)
+    vin = np.where(time < 8e-6, 1.8, 1.8 - 1e4 * (time - 8e-6))
+    vout = np.minimum(1.5, vin - 0.1)
+    # VOUT is 1 % low (1.485 V) where VIN is 1.585 V
+    assert dropout(time, vin, vout, 8e-6, 8e-6, 0.01) == pytest.approx(0.1, abs=1e-4)
+
+
+def test_dropout_never_falls():
+    time = np.linspace(0, 40e-6, 401)
+    vout = np.full_like(time, 1.5)
+    with pytest.raises(MeasureError, match="never"):
+        dropout(time, vout + 0.3, vout, 8e-6, 8e-6, 0.01)
+
+
+#----------------------------------------------------------------------
+# Frequency response
+#----------------------------------------------------------------------
+
+def two_pole_loop(gain=1000.0, first=1e3, second=1e6):
+    frequency = np.logspace(0, 9, 901)
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    return frequency, loop
+
+
+def test_loop_margins_two_pole():
+    frequency, loop = two_pole_loop()
+    crossing, margin, gain_margin = loop_margins(frequency, loop * np.exp(
+        -2j * np.pi * frequency * 1e-9))
+    # two poles alone: about 1e6 * 0.786 crossing, 180 - 90 - 38.2 deg
+    exact = np.degrees(np.arctan(crossing / 1e6)) + 90 + 360 * crossing * 1e-9
+    assert margin == pytest.approx(180 - exact, abs=0.2)
+    assert 0.7e6 < crossing < 0.85e6
+    assert gain_margin > 0
+
+
+def test_loop_margins_takes_highest_crossing():
+    # a held-clock loop: a zero at 30 Hz makes the gain cross 0 dB twice
+    frequency, loop = two_pole_loop()
+    s = 2j * np.pi * frequency
+    held = loop * (s / (2 * np.pi * 30)) / (1 + s / (2 * np.pi * 30)) * 0.02
+    crossing, _, _ = loop_margins(frequency, held)
+    assert crossing > 1e3
+
+
+def test_loop_margins_sign_matters():
+    # an inverted loop has no phase margin
+    frequency, loop = two_pole_loop()
+    _, margin, _ = loop_margins(frequency, loop)
+    _, inverted, _ = loop_margins(frequency, -loop)
+    assert margin > 45 and inverted < -90
+
+
+def test_loop_margins_no_phase_crossing():
+    frequency, loop = two_pole_loop()
+    _, margin, gain_margin = loop_margins(frequency, loop)
+    assert gain_margin is None and margin > 45
+
+
+def test_loop_margins_never_crosses():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError):
+        loop_margins(frequency, np.full(61, 10.0 + 0j))
+
+
+def test_rejection_known_ratio():
+    frequency = np.logspace(2, 6, 41)
+    transfer = np.full(41, 0.01 + 0j)
+    assert rejection_db(frequency, transfer, 10e3) == pytest.approx(40.0)
+    assert rejection_db(frequency, 2 * transfer, 10e3) == pytest.approx(40.0 - 6.02, abs=0.01)
+
+
+def test_tone_amplitude_known_sine():
+    time = np.linspace(0, 300e-6, 30001)
+    value = 1.5 + 1e-3 * np.sin(2 * np.pi * 10e3 * time + 0.3) \
+        + 5e-3 * np.sin(2 * np.pi * 20e6 * time)
+    assert tone_amplitude(time, value, 10e3, 100e-6, 2) == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_held_point_check():
+    transient = {"vpump": 3.20, "top1": 3.21, "top2": 1.80}
+    assert held_point_check(transient, {"vpump": 3.21, "top1": 3.21, "top2": 1.79},
+                            0.02) == pytest.approx(0.01)
+    with pytest.raises(MeasureError, match="top2"):
+        held_point_check(transient, {"vpump": 3.20, "top1": 3.21, "top2": 2.50}, 0.02)
+    with pytest.raises(MeasureError, match="no operating point"):
+        held_point_check(transient, {"vpump": 3.20}, 0.02)
+
+
+#----------------------------------------------------------------------
+# Bench post-processing
+#----------------------------------------------------------------------
+
+def write_wave(folder, name, header, columns):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def test_regulate_picks_larger_error(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 20e-6, 20001)
+    vout = np.where(time < 10e-6, 1.2 * 1.01, 1.5 * 0.98)
+    write_wave(tmp_path, "regulate.dat", ["time", "v(vout)"], [time, vout])
+    (tmp_path / "regulate.txt").write_text("stop_low 10e-6\nstop_high 20e-6\nspan 1e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["regulate"]) == 0
+    assert capsys.readouterr().out.strip() == "vout_error_pct = -2"
+
+
+def test_regulate_swapped_ranges(tmp_path, monkeypatch, capsys):
+    # 1.5 V in the first segment reads as +25 %: ranges swapped are caught
+    time = np.linspace(0, 20e-6, 20001)
+    vout = np.where(time < 10.2e-6, 1.5, 1.2)
+    write_wave(tmp_path, "regulate.dat", ["time", "v(vout)"], [time, vout])
+    (tmp_path / "regulate.txt").write_text("stop_low 10e-6\nstop_high 20e-6\nspan 1e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["regulate"]) == 0
+    assert capsys.readouterr().out.strip() == "vout_error_pct = 25"
+
+
+def test_post_missing_values_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 201)
+    write_wave(tmp_path, "regulate.dat", ["time", "v(vout)"], [time, time])
+    (tmp_path / "regulate.txt").write_text("stop_low 10e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["regulate"]) == 1
+
+
+def test_post_unknown_bench():
+    assert post.main(["nokit"]) == 2
+
+
+def write_accuracy(folder, levels):
+    time = np.linspace(0, 8e-6 * len(levels), 4001 * len(levels))
+    vout = np.empty_like(time)
+    lines = ["span 1e-6", f"segments {len(levels)}"]
+    for index, (level, high) in enumerate(levels):
+        vout[time >= index * 8e-6] = level
+        lines += [f"stop{index} {(index + 1) * 8e-6 - 1e-9}", f"high{index} {high}"]
+    write_wave(folder, "accuracy.dat", ["time", "v(vout)"], [time, vout])
+    (folder / "accuracy.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_accuracy_extremes_either_order(tmp_path, monkeypatch, capsys, order):
+    # +1 % in the 1.2 V range and -2 % in the 1.5 V range, in either order
+    levels = [(1.212, 0), (1.47, 1)]
+    if order:
+        levels.reverse()
+    write_accuracy(tmp_path, levels)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["accuracy"]) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == [
+        "error_max_pct = 1", "error_min_pct = -2"]
+
+
+def test_accuracy_bad_range_flag(tmp_path, monkeypatch):
+    write_accuracy(tmp_path, [(1.2, 2)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["accuracy"]) == 1
+
+
+def write_held(folder, phase, gain, top1_op=3.2):
+    (folder / f"held_{phase}.txt").write_text(
+        "tran_vpump 3.2\ntran_top1 3.205\ntran_top2 1.8\n"
+        f"op_vpump 3.2\nop_top1 {top1_op}\nop_top2 1.8\n")
+    frequency = np.logspace(0, 9, 181)
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 3e6))
+                   * (1 + s / (2 * np.pi * 30e6)))
+    vin = np.ones_like(frequency, dtype=complex)
+    # VOUT from VIN: the loop's rejection of a flat 0.5 feed-through
+    vout = 0.5 / (1 + loop)
+    # injection at SENSE: VOUT = -T SENSE with SENSE - VOUT = 1
+    sense = 1 / (1 + loop)
+    columns = [frequency]
+    header = ["frequency"]
+    for name, value in (("v(vin)", vin), ("v(vout)", -loop * sense), ("v(sense)", sense)):
+        header += [name, name]
+        columns += [value.real, value.imag]
+    write_wave(folder, f"held_{phase}.dat", header, columns)
+    return vout
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_loop_worse_phase_either_order(tmp_path, monkeypatch, capsys, worse):
+    for phase in "ab":
+        write_held(tmp_path, phase, 3000.0 if phase == worse else 1000.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    margins = {phase: float(out[f"phase_margin_{phase}_deg"]) for phase in "ab"}
+    assert margins[worse] < margins["ab".replace(worse, "")]
+    assert float(out["phase_margin_deg"]) == min(margins.values())
+
+
+def test_loop_held_point_off(tmp_path, monkeypatch):
+    write_held(tmp_path, "a", 1000.0)
+    write_held(tmp_path, "b", 1000.0, top1_op=2.7)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 1
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_psrr_worse_phase_either_order(tmp_path, monkeypatch, capsys, worse):
+    frequency = np.logspace(0, 9, 181)
+    for phase in "ab":
+        write_held(tmp_path, phase, 1000.0)
+        # VOUT/VIN of 0.01 (40 dB) or 0.02 (34 dB) at every frequency
+        ratio = 0.02 if phase == worse else 0.01
+        columns = [frequency]
+        for value in (np.ones(181), np.full(181, ratio), np.ones(181)):
+            columns += [value, np.zeros(181)]
+        write_wave(tmp_path, f"held_{phase}.dat",
+                   ["frequency", "v(vin)", "v(vin)", "v(vout)", "v(vout)",
+                    "v(sense)", "v(sense)"], columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["psrr"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(out["psrr_10k_db"]) == pytest.approx(33.98, abs=0.01)
+    assert float(out[f"psrr_10k_{worse}_db"]) == pytest.approx(33.98, abs=0.01)
+
+
+def test_startup_post(tmp_path, monkeypatch, capsys):
+    time, vout = first_order_step(start=2e-6, stop=16e-6)
+    write_wave(tmp_path, "startup.dat", ["time", "v(vout)"], [time, vout])
+    (tmp_path / "startup.txt").write_text(
+        "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(out["settle_us"]) == pytest.approx(math.log(50), rel=1e-3)
+    assert float(out["overshoot_pct"]) == pytest.approx(0, abs=1e-3)
+
+
+def test_quiescent_post(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-6, 100001)
+    # the source's current is negative while it supplies
+    current = -(250e-6 + 100e-6 * np.sin(2 * np.pi * time / 50e-9))
+    write_wave(tmp_path, "quiescent.dat", ["time", "i(vsupply)"], [time, current])
+    (tmp_path / "quiescent.txt").write_text("stop 10e-6\nspan 2e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["quiescent"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(250, rel=1e-3)
+
+
+def test_dropout_post(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 42e-6, 42001)
+    vin = np.where(time < 12e-6, 1.8, 1.8 - 1e4 * (time - 12e-6))
+    vout = np.minimum(1.5, vin - 0.06)
+    write_wave(tmp_path, "dropout.dat", ["time", "v(vin)", "v(vout)"], [time, vin, vout])
+    (tmp_path / "dropout.txt").write_text("reference 12e-6\nramp 12e-6\nspan 1e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["dropout"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(60, abs=0.1)
