@@ -1,4 +1,4 @@
-* loop: loop gain by voltage injection at SENSE, clock held
+* loop: loop gain by injection at SENSE, clock held, a linearized estimate
 .include benches/harness.spice
 
 *--- sources

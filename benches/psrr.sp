@@ -1,4 +1,4 @@
-* psrr: supply rejection at 25 mA, clock held
+* psrr: supply rejection at 25 mA, clock held, a linearized estimate
 .include benches/harness.spice
 
 *--- sources

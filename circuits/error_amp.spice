@@ -30,9 +30,11 @@ xmnss   REFSS  ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  
 * tail 8 uA at 27 C, four times the bias branch
 xmtail  TAIL   PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=16   l=4   nf=4   ad=2.4    as=2.4    pd=18.4   ps=18.4
 
-* 400 um2 a device for offset
-xmp1    V1     REFSS  TAIL   VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
-xmp2    MIR    INN    TAIL   VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
+* 400 um2 a device for offset. The wells sit on the tail: with them on
+* VPUMP the tail followed the pumped rail by body effect, and the pair's
+* gate capacitance fed that into the soft-start node.
+xmp1    V1     REFSS  TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
+xmp2    MIR    INN    TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
 
 * long mirror, gm about 0.4 of the pair's
 xmn1    MIR    MIR    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=8    l=6   nf=1   ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -68,7 +70,11 @@ xmpsls  G2     ENHB   LST    VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=0.5 n
 xrls1   LST    LS1    GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrls2   LS1    LS2    GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrls3   LS2    LS3    GND   sky130_fd_pr__res_high_po_0p35  l=142
-xrls4   LS3    V1     GND   sky130_fd_pr__res_high_po_0p35  l=142
+xrls4   LS3    LS4    GND   sky130_fd_pr__res_high_po_0p35  l=142
+* R_LS is 7 % above R_REP: the replica's diodes take part of each VPUMP
+* step, so an equal R_LS shifts by only 85 % of it and V1 follows VPUMP.
+* The full 15 % would cost 1.3 to 2 mV of systematic offset.
+xrls5   LS4    V1     GND   sky130_fd_pr__res_high_po_0p35  l=42
 * C_LS is several times the Miller-loaded G2 node, so G2 follows V1
 * without a dip, and the R_LS C_LS corner sits near 0.1 MHz.
 xcls    G2     V1           sky130_fd_pr__cap_mim_m3_1      w=36  l=36
@@ -83,11 +89,11 @@ xmn3    OUT    IBIAS  GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=90   l=2   n
 *---------------------------------------------------------------------
 * Compensation
 *---------------------------------------------------------------------
-* Cc of 4 pF sets the UGF at 1.0 MHz (tt, 1.5 V range), between the
+* Cc of 3.7 pF sets the UGF at 1.0 MHz (tt, 1.5 V range), between the
 * 0.6 MHz floor at ss_hot and the 1.3 MHz ceiling at ss_cold. Rz of
 * 14.6 kOhm puts the zero near 3 MHz, because a zero closer to 2 MHz lifts
 * the ss_cold UGF above its ceiling.
-xcc     OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=44  l=44
+xcc     OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=43  l=43
 xrz     CZ     V1     GND   sky130_fd_pr__res_high_po_0p69  l=30
 
 *---------------------------------------------------------------------

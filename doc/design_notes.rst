@@ -28,21 +28,23 @@ table below gives the clock_gen bench at each corner it was run, with the
 .. table:: Clock generator bench
    :name: table-clock
 
-   =================  ======  =======  ======  ======
-   Figure             tt      ss_cold  ss_hot  ff_hot
-   =================  ======  =======  ======  ======
-   PH rise (ns)       2.38    4.04     3.55    1.71
-   PH fall (ns)       2.35    3.01     3.97    2.07
-   ENH, SELH level    VPUMP   VPUMP    VPUMP   VPUMP
-   Own VIN current    92 uA   83 uA    85 uA   106 uA
-   =================  ======  =======  ======  ======
+   ==========================  ======  =======  ======  ======
+   Figure                      tt      ss_cold  ss_hot  ff_hot
+   ==========================  ======  =======  ======  ======
+   PH rise (ns)                2.38    4.04     3.55    1.71
+   PH fall (ns)                2.35    3.02     3.97    2.07
+   Gap at VIN/2, rising (ns)   -0.17   0.30     -0.43   -0.33
+   Gap at VIN/2, falling (ns)  -0.59   -0.33    -1.05   -0.67
+   ENH, SELH level             VPUMP   VPUMP    VPUMP   VPUMP
+   ==========================  ======  =======  ======  ======
 
-The edges and levels were measured before the non-overlap gates were removed;
-the output stages are unchanged. The own VIN current is about twice the 40 uA
-planned for the clock generator. It is dominated by the output stages' gate and
-junction charge, which the 5 ns edge at the slow corners sets, and by the
-bottom-plate parasitic of each flying capacitor. The whole regulator still
-meets its quiescent limit (section 3).
+A negative gap means the phases cross above half of VIN. The clock
+generator's own VIN current, measured with 0.6 pF on each phase before the
+non-overlap gates were removed, was 92 uA at tt and 83 to 106 uA at the other
+corners, about twice the 40 uA planned. It is dominated by the output
+stages' gate and junction charge, which the 5 ns edge at the slow corners
+sets, and by the bottom-plate parasitic of each flying capacitor. The whole
+regulator still meets its quiescent limit (section 3).
 
 1.2 Charge pump
 ---------------
@@ -73,20 +75,21 @@ The charge_pump bench drives the phases from pulse sources (complementary,
 1.3 Error amplifier
 -------------------
 
-The input pair is 200/2 um (400 um2 a device), the mirror 8/6 um (gm 0.40 of
-the pair's at tt), and the second stage a 200/1 um PMOS over a 90/2 um sink of
-45 uA. The level shift is a 570 kOhm R_LS carrying about 2 uA, copied from the
-replica branch (10/1 um PMOS, 570 kOhm, 4/6 um NMOS), with 2.7 pF across it.
-Cc is 4 pF, Rz 14.6 kOhm. The soft start is 146 kOhm and 6.7 pF on the
-reference input, held at ground by ENB.
+The input pair is 200/2 um (400 um2 a device) with its wells on the tail, the
+mirror 8/6 um (gm 0.40 of the pair's at tt), and the second stage a 200/1 um
+PMOS over a 90/2 um sink of 45 uA. The level shift is R_LS (about 610 kOhm) carrying
+about 2 uA copied from the replica branch (10/1 um PMOS, R_REP of 570 kOhm,
+4/6 um NMOS), with 2.7 pF across it. Cc is 3.7 pF, Rz 14.6 kOhm. The soft
+start is 146 kOhm and 6.7 pF on the reference input, held at ground by ENB.
 
 The tail branch is source-degenerated so that its current rises about 25 %
 from -40 to 125 C. With a constant tail the loop UGF spread from ss_hot in the
 1.5 V range to ss_cold in the 1.2 V range was 2.16 times, the whole of the 0.6
-to 1.3 MHz window; the rising tail brings it to 1.8 times.
+to 1.3 MHz window; the rising tail brings it to 1.9 times.
 
 The error_amp bench closes the loop through the real pass device at 25 mA in
-the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V.
+the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V. The table below
+gives its figures at each corner.
 
 .. table:: Error amplifier bench, 1.5 V range, 25 mA
    :name: table-amp
@@ -94,19 +97,20 @@ the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V.
    =========================  ======  =======  ======  ======
    Figure                     tt      ss_cold  ss_hot  ff_hot
    =========================  ======  =======  ======  ======
-   DC gain (dB)               85.9    84.4     82.4    84.8
-   Loop UGF (MHz)             1.04    0.88     0.64    1.14
-   Loop phase margin (deg)    97.8    101.5    95.6    91.7
+   DC gain (dB)               86.3    85.3     82.7    84.3
+   Loop UGF (MHz)             1.03    0.88     0.62    1.10
+   Loop phase margin (deg)    96.7    100.6    94.7    90.5
    gm2 (uS)                   714     858      588     569
-   V1 margin, low (mV)        818     852      648     774
-   V1 margin, high (mV)       852     957      778     692
-   Current from VPUMP (uA)    62.1    59.7     63.3    66.5
+   V1 margin, low (mV)        732     800      568     647
+   V1 margin, high (mV)       593     750      543     373
+   Systematic offset (mV)     -0.73   -0.92    -1.33   -0.46
+   Current from VPUMP (uA)    62.2    59.7     63.3    66.5
    =========================  ======  =======  ======  ======
 
-In the 1.2 V range the ss_cold loop UGF is 1.19 MHz, under the 1.3 MHz
+In the 1.2 V range the ss_cold loop UGF is 1.20 MHz, under the 1.3 MHz
 ceiling. The GATE pole at ff_hot is about 1.8 MHz (gm2 of 569 uS into about
 50 pF), 1.6 times the UGF rather than the 2 times planned, and the phase margin
-there is still above 65 degrees.
+there is still above 65 degrees at every load.
 
 1.4 Feedback divider
 --------------------
@@ -211,3 +215,77 @@ With the kit's p-well to deep n-well diode placed on each precharge NMOS, the
 operating point solved but the transient made no progress in five minutes. The
 diode is left out of the netlist. It is reverse biased in every state that the
 benches reach (VPUMP at or above VIN).
+
+2.8 Running-clock supply rejection
+----------------------------------
+
+The first running-clock run (``make psrr-transient``, tt, 25 mA) gave 38.6 dB
+in the 1.2 V range and 36.6 dB in the 1.5 V range at 10 kHz, below the 40 dB
+design target, while the held-clock row read 62 dB. An AC run with VPUMP
+driven alone showed VOUT/VPUMP of 0.0077 at 10 kHz, so with VPUMP following
+2 VIN the pumped rail was the whole of it. Two couplings carried it:
+
+* The input pair's wells were on VPUMP, so the tail followed the pumped rail by
+  body effect (0.18 of it), and the pair's gate capacitance fed that as a
+  current into the soft-start node, whose 156 kOhm made it an input error.
+  The wells now sit on the tail.
+* The replica's diode-connected devices take about 15 % of each VPUMP step, so
+  a level shift with R_LS equal to R_REP moves by only 85 % of the step and V1
+  has to follow. R_LS is now 7 % above R_REP, which halves that term and costs
+  0.5 to 0.7 mV of systematic offset.
+
+VOUT/VPUMP at 10 kHz fell to 0.0030. The running-clock figures are now
+46.8 dB (1.2 V range) and 44.8 dB (1.5 V range), and the held-clock row at
+ss_hot in the 1.5 V range rose from 45.6 to 47.4 dB. The rest is the
+displacement current of C_LS into V1, which is needed to carry the signal past
+R_LS above 0.1 MHz. Cc was trimmed from 4.0 to 3.7 pF afterwards, because the
+tail on the pair's wells brought the ss_hot UGF to 0.60 MHz.
+
+3. Whole-regulator records
+==========================
+
+3.1 Supply rejection with the clock running
+-------------------------------------------
+
+``make psrr-transient`` runs the whole regulator at tt with the clock running,
+25 mA load and a 50 mV, 10 kHz sine on VIN, and takes the 10 kHz component of
+VIN at the pin and of VOUT over one whole period. The table below sets it
+beside the held-clock row's linearized estimate from the psrr bench, both on
+the schematic.
+
+.. table:: Supply rejection at 10 kHz, 25 mA, tt
+   :name: table-psrr-running
+
+   ============  ===================  ==================================
+   Range         Clock running (dB)   Clock held, linearized (dB)
+   ============  ===================  ==================================
+   1.2 V         46.8                 69.5
+   1.5 V         44.8                 66.7
+   ============  ===================  ==================================
+
+The held-clock estimate is optimistic because VPUMP then follows VIN only
+through CF/(CF + CR), whereas the running pump makes it follow 2 VIN.
+
+3.2 Loop at no external load
+----------------------------
+
+``make loop-noload`` runs the loop bench with only the divider as load. The
+phase margin is recorded here beside the phase_margin row, which starts at
+0.1 mA. The table below gives the worse pump phase, a linearized estimate
+with the clock held, on the schematic.
+
+.. table:: Phase margin at no external load (deg)
+   :name: table-noload
+
+   ==========  ======  =======  ======  ======
+   Range       tt      ss_cold  ss_hot  ff_hot
+   ==========  ======  =======  ======  ======
+   1.2 V       51.6    58.4     46.5    44.3
+   1.5 V       59.8    66.4     54.4    52.8
+   ==========  ======  =======  ======  ======
+
+The ff_hot point in the 1.2 V range is 0.7 degrees under the 45 degree target
+for no load; it was 45.3 degrees before Cc was trimmed to 3.7 pF (section 2.8).
+The crossing there is 0.84 MHz, against a no-load output pole set by the
+divider's 32 uA into 200 pF. The make target exits non-zero on that point,
+because signoff holds it to the row's 45 degree limit.
