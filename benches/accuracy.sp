@@ -3,10 +3,12 @@
 
 *--- segments
 * Eight settled segments: both ranges, 0 and 50 mA, 1.65 and 1.98 V in.
-* Segments after a step in VIN get 7 us and after a load release 8 us:
-* the follower cannot sink, so VOUT falls only at the divider's current.
+* Segments after a step in VIN get 10 us, since VOUT then settles with
+* the level shift's 1.6 us time constant. Segments after a load release
+* get 8 us: the follower cannot sink, so VOUT falls only at the divider's
+* current.
 .param t_enable=0.5u span=1u
-.param t0=12u t1=17u t2=24u t3=32u t4=37u t5=42u t6=49u t7=57u
+.param t0=12u t1=17u t2=27u t3=35u t4=40u t5=45u t6=55u t7=63u
 .csparam t0={t0} t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6} t7={t7} span={span}
 
 *--- sources

@@ -109,6 +109,8 @@ xmnoff3 V1     ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  
 * gate pull-down
 xmnoff4 OUT    ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
+* n-well estimate: the pair's wells on the tail, about 1,800 um2
+cwtail  TAIL   GND    0.3p
 * wire estimate
 cwv1    V1     GND    20f
 * wire estimate

@@ -190,8 +190,13 @@ bench's 1.2 V segment at ss_hot (9.5 us after enable) still moved by more than
 load release the follower cannot sink current, so VOUT falls only at the
 divider's 40 uA into 200 pF, and the gate overshoots below its final value;
 the output then undershoots by up to 90 mV at ff_hot and recovers in about
-3 us. The first segments now end at 12 and 14 us, and the accuracy segments
-after a step in VIN or a load release are 7 and 8 us long.
+3 us. After a step in VIN, VPUMP moves twice as far and VOUT settles with the
+level shift's R_LS C_LS time constant of about 1.6 us: in the first sign-off
+run, 17 of the 24 mismatch samples and 3 of the 4 corners still moved by more
+than 0.1 % over the last microsecond of a segment that ended 6 us after the
+step. The first segments now end at 12 and 14 us, and the accuracy segments
+after a step in VIN or a load release are 9 and 7 us long after the end of
+the step.
 
 2.5 Amplifier offset from the level-shift source
 ------------------------------------------------
