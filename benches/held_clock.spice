@@ -26,7 +26,7 @@ lhold    hold_node    vpump      1G
 *---------------------------------------------------------------------
 * With the flying capacitors open at DC the cross-coupled switches form
 * a latch with a metastable midpoint, so the plates are set from the
-* transient.
+* transient, and so is every other node that Newton needs.
 .param top1_hold={vdd} top2_hold={vdd} gate_hold=0 vout_hold=0
 .param v1_hold=0 g2_hold=0 tail_hold=0 fb_hold=0
 * Gmin stepping drops the nodesets, so plain Newton gets more iterations.
@@ -67,6 +67,12 @@ foreach high 1 0
   echo "tran_vpump $&tran_vpump" > held_{$phase}.txt
   echo "tran_top1 $&tran_top1" >> held_{$phase}.txt
   echo "tran_top2 $&tran_top2" >> held_{$phase}.txt
+  echo "tran_gate $&tran_gate" >> held_{$phase}.txt
+  echo "tran_vout $&tran_vout" >> held_{$phase}.txt
+  echo "tran_fb $&tran_fb" >> held_{$phase}.txt
+  echo "tran_v1 $&tran_v1" >> held_{$phase}.txt
+  echo "tran_g2 $&tran_g2" >> held_{$phase}.txt
+  echo "tran_tail $&tran_tail" >> held_{$phase}.txt
 
   * held operating point
   alterparam hold_v = $&tran_vpump
@@ -84,9 +90,21 @@ foreach high 1 0
   let op_vpump = v(vpump)
   let op_top1 = v(xdut.xpump.t1)
   let op_top2 = v(xdut.xpump.t2)
+  let op_gate = v(xdut.gate)
+  let op_vout = v(vout)
+  let op_fb = v(xdut.fb)
+  let op_v1 = v(xdut.xamp.v1)
+  let op_g2 = v(xdut.xamp.g2)
+  let op_tail = v(xdut.xamp.tail)
   echo "op_vpump $&op_vpump" >> held_{$phase}.txt
   echo "op_top1 $&op_top1" >> held_{$phase}.txt
   echo "op_top2 $&op_top2" >> held_{$phase}.txt
+  echo "op_gate $&op_gate" >> held_{$phase}.txt
+  echo "op_vout $&op_vout" >> held_{$phase}.txt
+  echo "op_fb $&op_fb" >> held_{$phase}.txt
+  echo "op_v1 $&op_v1" >> held_{$phase}.txt
+  echo "op_g2 $&op_g2" >> held_{$phase}.txt
+  echo "op_tail $&op_tail" >> held_{$phase}.txt
 
   * small signal
   ac dec 20 1 1g

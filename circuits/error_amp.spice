@@ -51,6 +51,11 @@ xrrep1  REPT   REP1   GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrrep2  REP1   REP2   GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrrep3  REP2   REP3   GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrrep4  REP3   REPN   GND   sky130_fd_pr__res_high_po_0p35  l=142
+* C_REP gives the replica current the zero of R_LS C_LS, so the shift
+* keeps following VPUMP in phase at 10 kHz and V1 need not move. It sits
+* on REPP: across the switch's far side it made the held-clock transient
+* stall at ss_cold.
+xcrep   REPP   REPN         sky130_fd_pr__cap_mim_m3_1      w=45  l=45
 xmnrep  REPN   REPN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=6   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 *---------------------------------------------------------------------
@@ -71,10 +76,11 @@ xrls1   LST    LS1    GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrls2   LS1    LS2    GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrls3   LS2    LS3    GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrls4   LS3    LS4    GND   sky130_fd_pr__res_high_po_0p35  l=142
-* R_LS is 7 % above R_REP: the replica's diodes take part of each VPUMP
-* step, so an equal R_LS shifts by only 85 % of it and V1 follows VPUMP.
-* The full 15 % would cost 1.3 to 2 mV of systematic offset.
-xrls5   LS4    V1     GND   sky130_fd_pr__res_high_po_0p35  l=42
+* R_LS is 21 % above R_REP, because the replica's diodes take about 15 %
+* of each VPUMP step and the shift must follow the running pump's 2 VIN
+* whole. V1 then sits about 0.2 V below the mirror's VGS, which costs up to
+* 2 mV of systematic offset.
+xrls5   LS4    V1     GND   sky130_fd_pr__res_high_po_0p35  l=121
 * C_LS is several times the Miller-loaded G2 node, so G2 follows V1
 * without a dip, and the R_LS C_LS corner sits near 0.1 MHz.
 xcls    G2     V1           sky130_fd_pr__cap_mim_m3_1      w=36  l=36
@@ -89,12 +95,12 @@ xmn3    OUT    IBIAS  GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=90   l=2   n
 *---------------------------------------------------------------------
 * Compensation
 *---------------------------------------------------------------------
-* Cc of 3.7 pF sets the UGF at 1.0 MHz (tt, 1.5 V range), between the
-* 0.6 MHz floor at ss_hot and the 1.3 MHz ceiling at ss_cold. Rz of
-* 14.6 kOhm puts the zero near 3 MHz, because a zero closer to 2 MHz lifts
-* the ss_cold UGF above its ceiling.
-xcc     OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=43  l=43
-xrz     CZ     V1     GND   sky130_fd_pr__res_high_po_0p69  l=30
+* Cc of 4.6 pF and Rz of 20 kOhm (zero near 1.7 MHz) hold 45 degrees at
+* no load, ff_hot, where the output pole falls below the crossing once
+* the shift tracks VPUMP whole. A larger Rz buys more there but leaves
+* under 10 dB of gain margin at ss_cold, 10 to 50 mA.
+xcc     OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=47  l=47
+xrz     CZ     V1     GND   sky130_fd_pr__res_high_po_0p69  l=41
 
 *---------------------------------------------------------------------
 * Power down

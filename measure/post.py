@@ -15,6 +15,8 @@ from measure.waveform import (MeasureError, cycle_mean, dropout, error_pct,
 # settled: the last span's mean moved no more than this share of nominal
 SETTLED_SHARE = 0.001
 HELD_TOLERANCE_V = 0.020
+# VPUMP's last microsecond after the VIN step, as a share of the step
+PUMP_SETTLED_SHARE = 0.02
 CLOCK_PERIOD = 50e-9
 
 
@@ -106,14 +108,31 @@ def loadstep(folder):
     figure("undershoot_mv", 1e3 * undershoot(time, vout, step, stop, before))
 
 
+# nodes that every held-clock bench sets by .nodeset and must check
+HELD_NODES = ("vpump", "top1", "top2", "gate", "vout", "fb", "v1", "g2", "tail")
+
+
+def held_state(path):
+    """Transient and operating-point values of every node a held run writes."""
+    values = read_values(path)
+    transient = {name[5:]: value for name, value in values.items()
+                 if name.startswith("tran_")}
+    operating = {name[3:]: value for name, value in values.items()
+                 if name.startswith("op_")}
+    missing = [node for node in HELD_NODES if node not in transient]
+    if missing:
+        raise MeasureError(f"{path}: no transient value for " + ", ".join(missing))
+    extra = sorted(set(operating) - set(transient))
+    if extra:
+        raise MeasureError(f"{path}: no transient value for " + ", ".join(extra))
+    return transient, operating
+
+
 def held_phases(folder):
     """Each held phase's AC phasors, after the operating-point check."""
     phases = {}
-    names = ("vpump", "top1", "top2")
     for phase in ("a", "b"):
-        values = read_values(os.path.join(folder, f"held_{phase}.txt"))
-        transient = dict(zip(names, need(values, *[f"tran_{n}" for n in names])))
-        operating = dict(zip(names, need(values, *[f"op_{n}" for n in names])))
+        transient, operating = held_state(os.path.join(folder, f"held_{phase}.txt"))
         held_point_check(transient, operating, HELD_TOLERANCE_V)
         columns = ["frequency"]
         for node in ("v(vin)", "v(vout)", "v(sense)"):
@@ -125,7 +144,21 @@ def held_phases(folder):
     return phases
 
 
+def pump_gain(folder):
+    """VPUMP/VIN of the running pump from the deck's two-level DC step."""
+    values = read_values(os.path.join(folder, "pump_gain.txt"))
+    vin_low, vin_high, low, middle, high = need(
+        values, "vin_low", "vin_high", "vpump_low", "vpump_mid", "vpump_high")
+    if vin_high - vin_low < 1e-3:
+        raise MeasureError(f"VIN step of {vin_high - vin_low:.3g} V is too small")
+    if abs(high - middle) > PUMP_SETTLED_SHARE * abs(high - low):
+        raise MeasureError(f"VPUMP not settled after the step: {middle:.5g} then {high:.5g} V")
+    return (high - low) / (vin_high - vin_low)
+
+
 def psrr(folder):
+    # the AC drive on VPUMP is the deck's own copy of this ratio
+    figure("pump_gain", pump_gain(folder))
     results = []
     for phase, (frequency, phasor) in held_phases(folder).items():
         value = rejection_db(frequency, phasor["v(vout)"] / phasor["v(vin)"], 10e3)

@@ -330,10 +330,21 @@ def test_accuracy_bad_range_flag(tmp_path, monkeypatch):
     assert post.main(["accuracy"]) == 1
 
 
+HELD_STATE = {"vpump": 3.2, "top1": 3.205, "top2": 1.8, "gate": 2.1, "vout": 1.5,
+              "fb": 0.6, "v1": 0.9, "g2": 2.2, "tail": 1.6}
+
+
+def write_state(folder, phase, operating=None, skip=()):
+    lines = [f"tran_{node} {value}" for node, value in HELD_STATE.items()
+             if node not in skip]
+    for node, value in HELD_STATE.items():
+        value = (operating or {}).get(node, value)
+        lines.append(f"op_{node} {value}")
+    (folder / f"held_{phase}.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_held(folder, phase, gain, top1_op=3.2):
-    (folder / f"held_{phase}.txt").write_text(
-        "tran_vpump 3.2\ntran_top1 3.205\ntran_top2 1.8\n"
-        f"op_vpump 3.2\nop_top1 {top1_op}\nop_top2 1.8\n")
+    write_state(folder, phase, {"top1": top1_op})
     frequency = np.logspace(0, 9, 181)
     s = 2j * np.pi * frequency
     loop = gain / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 3e6))
@@ -384,6 +395,7 @@ def test_psrr_worse_phase_either_order(tmp_path, monkeypatch, capsys, worse):
         write_wave(tmp_path, f"held_{phase}.dat",
                    ["frequency", "v(vin)", "v(vin)", "v(vout)", "v(vout)",
                     "v(sense)", "v(sense)"], columns)
+    write_pump_gain(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["psrr"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
@@ -423,3 +435,52 @@ def test_dropout_post(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["dropout"]) == 0
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(60, abs=0.1)
+
+
+#----------------------------------------------------------------------
+# Held state and the running pump's VPUMP/VIN
+#----------------------------------------------------------------------
+
+def write_pump_gain(folder, middle=3.3196):
+    (folder / "pump_gain.txt").write_text(
+        "vin_low 1.77\nvin_high 1.83\nvpump_low 3.2\n"
+        f"vpump_mid {middle}\nvpump_high 3.32\n")
+
+
+def test_pump_gain_known_ratio(tmp_path):
+    write_pump_gain(tmp_path)
+    assert post.pump_gain(str(tmp_path)) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_pump_gain_sign(tmp_path):
+    (tmp_path / "pump_gain.txt").write_text(
+        "vin_low 1.77\nvin_high 1.83\nvpump_low 3.32\nvpump_mid 3.2\nvpump_high 3.2\n")
+    assert post.pump_gain(str(tmp_path)) == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_pump_gain_not_settled(tmp_path):
+    write_pump_gain(tmp_path, middle=3.31)
+    with pytest.raises(MeasureError, match="not settled"):
+        post.pump_gain(str(tmp_path))
+
+
+def test_pump_gain_missing_file(tmp_path, monkeypatch):
+    for phase in "ab":
+        write_held(tmp_path, phase, 1000.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["psrr"]) == 1
+
+
+@pytest.mark.parametrize("node", ["gate", "vout", "fb", "v1", "g2", "tail"])
+def test_held_check_covers_every_nodeset(tmp_path, monkeypatch, node):
+    write_held(tmp_path, "a", 1000.0)
+    write_held(tmp_path, "b", 1000.0)
+    write_state(tmp_path, "b", {node: HELD_STATE[node] + 0.05})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 1
+
+
+def test_held_state_missing_node(tmp_path):
+    write_state(tmp_path, "a", skip=("g2",))
+    with pytest.raises(MeasureError, match="g2"):
+        post.held_state(str(tmp_path / "held_a.txt"))
