@@ -18,6 +18,8 @@ HELD_TOLERANCE_V = 0.020
 # VPUMP's last microsecond after the VIN step, as a share of the step
 PUMP_SETTLED_SHARE = 0.02
 CLOCK_PERIOD = 50e-9
+# the specification's output accuracy, which a start-up must end inside
+FINAL_LIMIT_PCT = 2.5
 
 
 def nominal(high_range):
@@ -70,8 +72,8 @@ def dropout_bench(folder):
     wave = read_table(os.path.join(folder, "dropout.dat"),
                       ["time", "v(vin)", "v(vout)"])
     time, vin, vout = wave["time"], wave["v(vin)"], wave["v(vout)"]
-    settled_mean(time, vout, reference, span, SETTLED_SHARE * 1.5)
-    figure("dropout_mv", 1e3 * dropout(time, vin, vout, reference, ramp, 0.01))
+    level = settled_mean(time, vout, reference, span, SETTLED_SHARE * 1.5)
+    figure("dropout_mv", 1e3 * dropout(time, vin, vout, level, ramp, 0.01))
 
 
 def startup(folder):
@@ -79,7 +81,14 @@ def startup(folder):
     enable, stop, span, high = need(values, "enable", "stop", "span", "high_range")
     wave = read_table(os.path.join(folder, "startup.dat"), ["time", "v(vout)"])
     time, vout = wave["time"], wave["v(vout)"]
-    final = settled_mean(time, vout, stop, span, SETTLED_SHARE * nominal(int(high)))
+    level = nominal(int(high))
+    final = settled_mean(time, vout, stop, span, SETTLED_SHARE * level)
+    figure("vout_final_v", final)
+    # settling and overshoot are taken against the final level, so that
+    # level must itself be right
+    if abs(error_pct(final, level)) > FINAL_LIMIT_PCT:
+        raise MeasureError(f"final level {final:.4f} V is more than "
+                           f"{FINAL_LIMIT_PCT:g} % from {level:g} V")
     before = time < enable
     figure("vout_before_enable_v", vout[before][-1])
     figure("settle_us", 1e6 * settle_time(time, vout, enable, final, 0.02))

@@ -175,10 +175,9 @@ def falling_crossing(time, value, level, start):
     return time[k - 1] + fraction * (time[k] - time[k - 1])
 
 
-def dropout(time, vin, vout, reference_time, start, fall):
-    """VIN less VOUT where VOUT is fall (a fraction) below its value at
-    reference_time, searched from start."""
-    reference = np.interp(reference_time, time, vout)
+def dropout(time, vin, vout, reference, start, fall):
+    """VIN less VOUT where VOUT is fall (a fraction) below the reference
+    level, searched from start."""
     crossing = falling_crossing(time, vout, (1.0 - fall) * reference, start)
     return np.interp(crossing, time, vin) - np.interp(crossing, time, vout)
 

@@ -171,14 +171,14 @@ def test_dropout_known_crossing():
     vin = np.where(time < 8e-6, 1.8, 1.8 - 1e4 * (time - 8e-6))
     vout = np.minimum(1.5, vin - 0.1)
     # VOUT is 1 % low (1.485 V) where VIN is 1.585 V
-    assert dropout(time, vin, vout, 8e-6, 8e-6, 0.01) == pytest.approx(0.1, abs=1e-4)
+    assert dropout(time, vin, vout, 1.5, 8e-6, 0.01) == pytest.approx(0.1, abs=1e-4)
 
 
 def test_dropout_never_falls():
     time = np.linspace(0, 40e-6, 401)
     vout = np.full_like(time, 1.5)
     with pytest.raises(MeasureError, match="never"):
-        dropout(time, vout + 0.3, vout, 8e-6, 8e-6, 0.01)
+        dropout(time, vout + 0.3, vout, 1.5, 8e-6, 0.01)
 
 
 #----------------------------------------------------------------------
@@ -484,3 +484,37 @@ def test_held_state_missing_node(tmp_path):
     write_state(tmp_path, "a", skip=("g2",))
     with pytest.raises(MeasureError, match="g2"):
         post.held_state(str(tmp_path / "held_a.txt"))
+
+
+#----------------------------------------------------------------------
+# Start-up final level and dropout reference
+#----------------------------------------------------------------------
+
+@pytest.mark.parametrize("final, high, passes", [
+    (1.5, 1, True), (1.199, 1, False), (1.2, 0, True), (1.5, 0, False),
+    (1.465, 1, True), (1.46, 1, False), (1.535, 1, True), (1.54, 1, False)])
+def test_startup_final_level(tmp_path, monkeypatch, capsys, final, high, passes):
+    time, vout = first_order_step(start=2e-6, stop=16e-6, final=final)
+    write_wave(tmp_path, "startup.dat", ["time", "v(vout)"], [time, vout])
+    (tmp_path / "startup.txt").write_text(
+        f"enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range {high}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == (0 if passes else 1)
+    if passes:
+        out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+        assert float(out["vout_final_v"]) == pytest.approx(final, rel=1e-4)
+
+
+def test_dropout_reference_is_settled_mean(tmp_path, monkeypatch, capsys):
+    # ripple of 20 mV peak on VOUT before the ramp: a single sample at the
+    # reference time sits on a crest, 20 mV high, and would put the 1 %
+    # point at the knee (60 mV) instead of 45 mV
+    time = np.linspace(0, 42e-6, 420001)
+    vin = np.where(time < 12e-6, 1.8, 1.8 - 1e4 * (time - 12e-6))
+    ripple = 0.02 * np.cos(2 * np.pi * 20e6 * time) * (time < 12e-6)
+    vout = np.minimum(1.5, 1.5 - 0.5 * (1.56 - vin)) + ripple
+    write_wave(tmp_path, "dropout.dat", ["time", "v(vin)", "v(vout)"], [time, vin, vout])
+    (tmp_path / "dropout.txt").write_text("reference 12e-6\nramp 12e-6\nspan 1e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["dropout"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(45, abs=0.05)
