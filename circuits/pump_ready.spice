@@ -72,7 +72,7 @@ xmsw    hold       ready_bar  GND      GND    sky130_fd_pr__nfet_g5v0d10v5  w=1 
 * Tail
 *---------------------------------------------------------------------
 * No bias input is available, so three long PMOS with grounded gates
-* set the tail, 0.3 uA near the levels and 0.5 uA at 3.3 V. They need no
+* set the tail, 0.25 uA near the levels and 0.5 uA at 3.3 V. They need no
 * start-up and carry no current until VPUMP passes their threshold.
 xmt1    source1    GND        VPUMP    VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42
 xmt2    source2    GND        source1  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42
@@ -81,7 +81,7 @@ xmt3    tail       GND        source2  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=0.
 *---------------------------------------------------------------------
 * Input pair
 *---------------------------------------------------------------------
-* Wells on the tail. 64 um2 a device for offset, about 50 fF on VREF.
+* Wells on the tail. 64 um2 a device for offset, at most 65 fF on VREF.
 xmp1    left       VREF       tail     tail   sky130_fd_pr__pfet_g5v0d10v5  w=16    l=4    ad=4.64   as=4.64   pd=32.58  ps=32.58
 xmp2    right      tap        tail     tail   sky130_fd_pr__pfet_g5v0d10v5  w=16    l=4    ad=4.64   as=4.64   pd=32.58  ps=32.58
 
