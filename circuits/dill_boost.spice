@@ -7,11 +7,12 @@
 *---------------------------------------------------------------------
 * Blocks
 *---------------------------------------------------------------------
-xclock    VIN VPUMP GND CLK EN SEL PH1 PH2 ENH ENHB SELH SELHB ENB  clock_gen
-xpump     VIN PH1 PH2 VPUMP GND                                     charge_pump
-xamp      VPUMP GND VREF FB GATE IBIAS ENH ENHB ENB                 error_amp
-xpass     VIN GATE VOUT GND                                         pass_device
-xdivider  SENSE FB SELH SELHB GND                                   feedback_divider
+xclock    VIN VPUMP GND CLK EN SEL READY PH1 PH2 ENH ENHB SELH SELHB ENB  clock_gen
+xpump     VIN PH1 PH2 VPUMP GND ENB                                       charge_pump
+xready    VIN VPUMP GND VREF READY                                        pump_ready
+xamp      VPUMP GND VREF FB GATE IBIAS ENH ENHB ENB                       error_amp
+xpass     VIN GATE VOUT GND                                               pass_device
+xdivider  SENSE FB SELH SELHB GND                                         feedback_divider
 
 *---------------------------------------------------------------------
 * Routing
@@ -26,5 +27,7 @@ cwph2    PH2    GND  100f
 cwfb     FB     GND  30f
 * wire estimate
 cwsense  SENSE  GND  50f
+* wire estimate
+cwready  READY  GND  20f
 
 .ends dill_boost
