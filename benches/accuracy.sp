@@ -1,26 +1,27 @@
 * accuracy: output error over range, load and input
 .include benches/harness.spice
+.include benches/preset.spice
+.param preset_vin=1.65
 
 *--- segments
-* Eight settled segments: both ranges, 0 and 50 mA, 1.65 and 1.98 V in.
-* Segments after a step in VIN get 10 us, since VOUT then settles with
-* the level shift's 1.6 us time constant. Segments after a load release
-* get 8 us: the follower cannot sink, so VOUT falls only at the divider's
-* current.
-.param t_enable=0.5u span=1u
-.param t0=12u t1=17u t2=27u t3=35u t4=40u t5=45u t6=55u t7=63u
+* Eight settled segments: both ranges, 0 and 50 mA, 1.65 and 1.98 V in,
+* each judged on its last two half microseconds. Segments after a step
+* in VIN down or a load release get 6.5 us, because the follower cannot
+* sink and VOUT falls only at the divider's current.
+.param span=0.5u
+.param t0=2.5u t1=5.5u t2=10.5u t3=17u t4=19.5u t5=22.5u t6=28u t7=33u
 .csparam t0={t0} t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6} t7={t7} span={span}
 
 *--- sources
 .param clock_rest=0 clock_other={vlogic} clock_cycles=0 sense_ac=0
 vsupply  vin_source  0  pwl(0 1.65 {t1} 1.65 {t1+1u} 1.98 {t5} 1.98 {t5+1u} 1.65)
-ven      en_source   0  pwl(0 0 {t_enable} 0 {t_enable+1n} {vlogic})
+ven      en_source   0  {vlogic}
 vsel     sel_source  0  pwl(0 0 {t3} 0 {t3+1n} {vlogic})
 iload    vout        0  pwl(0 0 {t0} 0 {t0+1u} 50m {t2} 50m {t2+1u} 0 {t4} 0 {t4+1u} 50m {t6} 50m {t6+1u} 0)
 
 .control
 save vout
-tran 1n $&t7
+tran 1n $&t7 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata accuracy.dat v(vout)

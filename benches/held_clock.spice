@@ -5,11 +5,12 @@
 *---------------------------------------------------------------------
 * Clock stop
 *---------------------------------------------------------------------
-* 200 cycles: the last clock edge is at 9.976 us. The plates are read
-* 40 ns later, once the boosted plate has shared its charge with VPUMP
-* (to within 10 mV at ss_hot); VPUMP has then drooped about 10 mV.
-.param clock_cycles=200 t_read=10.016u
-.csparam t_read={t_read} vlogic_level={vlogic}
+* The clock stops high (phase a) or low (phase b) after clock_cycles
+* periods. The state is read 40 ns after the last edge, once the boosted
+* plate has shared its charge with VPUMP (to within 10 mV at ss_hot);
+* VPUMP has then drooped about 10 mV.
+.csparam t_read={(clock_cycles - 1)*50n + 66n} vlogic_level={vlogic}
+.csparam step_level={vin_step} step_time={t_step}
 
 *---------------------------------------------------------------------
 * VPUMP hold
@@ -22,21 +23,40 @@ rhold    hold_source  hold_node  {hold_r}
 lhold    hold_node    vpump      1G
 
 *---------------------------------------------------------------------
-* Latch state
+* Plate hold
 *---------------------------------------------------------------------
 * With the flying capacitors open at DC the cross-coupled switches form
-* a latch with a metastable midpoint, so the plates are set from the
-* transient, and so is every other node that Newton needs.
-.param top1_hold={vdd} top2_hold={vdd} gate_hold=0 vout_hold=0
-.param v1_hold=0 g2_hold=0 tail_hold=0 fb_hold=0
-* Gmin stepping drops the nodesets, so plain Newton gets more iterations.
+* a latch with a metastable midpoint, and nodesets alone lose it once
+* Newton falls back to gmin stepping. The plates hold their charge while
+* the clock is held, so the same 1 GH hold pins each at its transient
+* value for the operating point and leaves it free for the AC.
+.param top1_hold={vdd} top2_hold={vdd}
+vtop1    top1_source  0          {top1_hold}
+rtop1    top1_source  top1_node  {hold_r}
+ltop1    top1_node    xdut.xpump.t1  1G
+vtop2    top2_source  0          {top2_hold}
+rtop2    top2_source  top2_node  {hold_r}
+ltop2    top2_node    xdut.xpump.t2  1G
+
+*---------------------------------------------------------------------
+* Operating-point guess
+*---------------------------------------------------------------------
+* Every other node that Newton needs is set from the transient too.
+.param gate_hold=0 vout_hold=0 v1_hold=0 g2_hold=0 tail_hold=0 fb_hold=0
+.param pwell_hold=0 nwell_hold={vdd} ready_hold=0 stage2_hold=0 ready_bar_hold=0
+.param pump_drive=0 drive_c=1f
 .options itl1=2000
-.nodeset v(xdut.xpump.t1)={top1_hold} v(xdut.xpump.t2)={top2_hold}
 .nodeset v(xdut.gate)={gate_hold} v(vout)={vout_hold} v(xdut.fb)={fb_hold}
 .nodeset v(xdut.xamp.v1)={v1_hold} v(xdut.xamp.g2)={g2_hold} v(xdut.xamp.tail)={tail_hold}
+.nodeset v(xdut.xpump.pwell)={pwell_hold} v(xdut.xpump.nwell)={nwell_hold}
+* the detector's latch holds READY high
+.nodeset v(xdut.ready)={ready_hold} v(xdut.xready.stage2)={stage2_hold} v(xdut.xready.ready_bar)={ready_bar_hold}
 
 .control
-save vpump vout xdut.xpump.t1 xdut.xpump.t2 xdut.gate xdut.fb xdut.xamp.v1 xdut.xamp.g2 xdut.xamp.tail
+save vin vpump vout xdut.xpump.t1 xdut.xpump.t2 xdut.gate xdut.fb xdut.xamp.v1 xdut.xamp.g2 xdut.xamp.tail
+save xdut.xpump.pwell xdut.xpump.nwell xdut.ready xdut.xready.stage2 xdut.xready.ready_bar
+set wr_singlescale
+set wr_vecnames
 foreach high 1 0
 
   * phase a rests with the clock high, phase b low
@@ -50,66 +70,127 @@ foreach high 1 0
     alterparam clock_other = $&vlogic_level
   end
   alterparam hold_r = 1e9
+  alterparam drive_c = 1f
   reset
-  tran 1n $&t_read
+  tran 1n $&t_read 0 10n
 
   * state at the stop edge
   let last = length(time) - 1
-  let tran_vpump = v(vpump)[last]
-  let tran_top1 = v(xdut.xpump.t1)[last]
-  let tran_top2 = v(xdut.xpump.t2)[last]
-  let tran_gate = v(xdut.gate)[last]
-  let tran_vout = v(vout)[last]
-  let tran_fb = v(xdut.fb)[last]
-  let tran_v1 = v(xdut.xamp.v1)[last]
-  let tran_g2 = v(xdut.xamp.g2)[last]
-  let tran_tail = v(xdut.xamp.tail)[last]
-  echo "tran_vpump $&tran_vpump" > held_{$phase}.txt
-  echo "tran_top1 $&tran_top1" >> held_{$phase}.txt
-  echo "tran_top2 $&tran_top2" >> held_{$phase}.txt
-  echo "tran_gate $&tran_gate" >> held_{$phase}.txt
-  echo "tran_vout $&tran_vout" >> held_{$phase}.txt
-  echo "tran_fb $&tran_fb" >> held_{$phase}.txt
-  echo "tran_v1 $&tran_v1" >> held_{$phase}.txt
-  echo "tran_g2 $&tran_g2" >> held_{$phase}.txt
-  echo "tran_tail $&tran_tail" >> held_{$phase}.txt
+  let value = v(vpump)[last]
+  echo "tran_vpump $&value" > held_{$phase}.txt
+  set vpump_held = "$&value"
+  let value = v(xdut.xpump.t1)[last]
+  echo "tran_top1 $&value" >> held_{$phase}.txt
+  set top1_held = "$&value"
+  let value = v(xdut.xpump.t2)[last]
+  echo "tran_top2 $&value" >> held_{$phase}.txt
+  set top2_held = "$&value"
+  let value = v(xdut.gate)[last]
+  echo "tran_gate $&value" >> held_{$phase}.txt
+  set gate_held = "$&value"
+  let value = v(vout)[last]
+  echo "tran_vout $&value" >> held_{$phase}.txt
+  set vout_held = "$&value"
+  let value = v(xdut.fb)[last]
+  echo "tran_fb $&value" >> held_{$phase}.txt
+  set fb_held = "$&value"
+  let value = v(xdut.xamp.v1)[last]
+  echo "tran_v1 $&value" >> held_{$phase}.txt
+  set v1_held = "$&value"
+  let value = v(xdut.xamp.g2)[last]
+  echo "tran_g2 $&value" >> held_{$phase}.txt
+  set g2_held = "$&value"
+  let value = v(xdut.xamp.tail)[last]
+  echo "tran_tail $&value" >> held_{$phase}.txt
+  set tail_held = "$&value"
+  let value = v(xdut.xpump.pwell)[last]
+  echo "tran_pwell $&value" >> held_{$phase}.txt
+  set pwell_held = "$&value"
+  let value = v(xdut.xpump.nwell)[last]
+  echo "tran_nwell $&value" >> held_{$phase}.txt
+  set nwell_held = "$&value"
+  let value = v(xdut.ready)[last]
+  echo "tran_ready $&value" >> held_{$phase}.txt
+  set ready_held = "$&value"
+  let value = v(xdut.xready.stage2)[last]
+  echo "tran_stage2 $&value" >> held_{$phase}.txt
+  set stage2_held = "$&value"
+  let value = v(xdut.xready.ready_bar)[last]
+  echo "tran_ready_bar $&value" >> held_{$phase}.txt
+  set ready_bar_held = "$&value"
+
+  * running pump's VPUMP/VIN, where the bench steps VIN
+  if $high = 1
+    if step_level > 0
+      let window_low = step_time - 1u
+      let window_mid = step_time + 2u
+      let window_high = step_time + 3u
+      let window_end = step_time + 4u
+      meas tran step_vin_low    avg v(vin)   from=$&window_low  to=$&step_time
+      meas tran step_vpump_low  avg v(vpump) from=$&window_low  to=$&step_time
+      meas tran step_vin_high   avg v(vin)   from=$&window_high to=$&window_end
+      meas tran step_vpump_mid  avg v(vpump) from=$&window_mid  to=$&window_high
+      meas tran step_vpump_high avg v(vpump) from=$&window_high to=$&window_end
+      let pump_gain = (step_vpump_high - step_vpump_low)/(step_vin_high - step_vin_low)
+      echo "vin_low $&step_vin_low" > pump_gain.txt
+      echo "vin_high $&step_vin_high" >> pump_gain.txt
+      echo "vpump_low $&step_vpump_low" >> pump_gain.txt
+      echo "vpump_mid $&step_vpump_mid" >> pump_gain.txt
+      echo "vpump_high $&step_vpump_high" >> pump_gain.txt
+      alterparam pump_drive = $&pump_gain
+    end
+  end
 
   * held operating point
-  alterparam hold_v = $&tran_vpump
   alterparam hold_r = 1m
-  alterparam top1_hold = $&tran_top1
-  alterparam top2_hold = $&tran_top2
-  alterparam gate_hold = $&tran_gate
-  alterparam vout_hold = $&tran_vout
-  alterparam fb_hold = $&tran_fb
-  alterparam v1_hold = $&tran_v1
-  alterparam g2_hold = $&tran_g2
-  alterparam tail_hold = $&tran_tail
+  alterparam drive_c = 1
+  alterparam hold_v = $vpump_held
+  alterparam top1_hold = $top1_held
+  alterparam top2_hold = $top2_held
+  alterparam gate_hold = $gate_held
+  alterparam vout_hold = $vout_held
+  alterparam fb_hold = $fb_held
+  alterparam v1_hold = $v1_held
+  alterparam g2_hold = $g2_held
+  alterparam tail_hold = $tail_held
+  alterparam pwell_hold = $pwell_held
+  alterparam nwell_hold = $nwell_held
+  alterparam ready_hold = $ready_held
+  alterparam stage2_hold = $stage2_held
+  alterparam ready_bar_hold = $ready_bar_held
   reset
   op
-  let op_vpump = v(vpump)
-  let op_top1 = v(xdut.xpump.t1)
-  let op_top2 = v(xdut.xpump.t2)
-  let op_gate = v(xdut.gate)
-  let op_vout = v(vout)
-  let op_fb = v(xdut.fb)
-  let op_v1 = v(xdut.xamp.v1)
-  let op_g2 = v(xdut.xamp.g2)
-  let op_tail = v(xdut.xamp.tail)
-  echo "op_vpump $&op_vpump" >> held_{$phase}.txt
-  echo "op_top1 $&op_top1" >> held_{$phase}.txt
-  echo "op_top2 $&op_top2" >> held_{$phase}.txt
-  echo "op_gate $&op_gate" >> held_{$phase}.txt
-  echo "op_vout $&op_vout" >> held_{$phase}.txt
-  echo "op_fb $&op_fb" >> held_{$phase}.txt
-  echo "op_v1 $&op_v1" >> held_{$phase}.txt
-  echo "op_g2 $&op_g2" >> held_{$phase}.txt
-  echo "op_tail $&op_tail" >> held_{$phase}.txt
+  let value = v(vpump)
+  echo "op_vpump $&value" >> held_{$phase}.txt
+  let value = v(xdut.xpump.t1)
+  echo "op_top1 $&value" >> held_{$phase}.txt
+  let value = v(xdut.xpump.t2)
+  echo "op_top2 $&value" >> held_{$phase}.txt
+  let value = v(xdut.gate)
+  echo "op_gate $&value" >> held_{$phase}.txt
+  let value = v(vout)
+  echo "op_vout $&value" >> held_{$phase}.txt
+  let value = v(xdut.fb)
+  echo "op_fb $&value" >> held_{$phase}.txt
+  let value = v(xdut.xamp.v1)
+  echo "op_v1 $&value" >> held_{$phase}.txt
+  let value = v(xdut.xamp.g2)
+  echo "op_g2 $&value" >> held_{$phase}.txt
+  let value = v(xdut.xamp.tail)
+  echo "op_tail $&value" >> held_{$phase}.txt
+  let value = v(xdut.xpump.pwell)
+  echo "op_pwell $&value" >> held_{$phase}.txt
+  let value = v(xdut.xpump.nwell)
+  echo "op_nwell $&value" >> held_{$phase}.txt
+  let value = v(xdut.ready)
+  echo "op_ready $&value" >> held_{$phase}.txt
+  let value = v(xdut.xready.stage2)
+  echo "op_stage2 $&value" >> held_{$phase}.txt
+  let value = v(xdut.xready.ready_bar)
+  echo "op_ready_bar $&value" >> held_{$phase}.txt
 
   * small signal
   ac dec 20 1 1g
-  set wr_singlescale
-  set wr_vecnames
   wrdata held_{$phase}.dat v(vin) v(vout) v(sense)
 end
 .endc

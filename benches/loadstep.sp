@@ -1,20 +1,22 @@
 * loadstep: undershoot for a 10 to 50 mA step, 1.5 V range
 .include benches/harness.spice
+.include benches/preset.spice
+.param preset_vin={vdd}
 
 *--- timing
-.param t_enable=0.5u t_load=3u t_step=14u t_stop=18u span=1u
+.param t_load=0.5u t_step=4u t_stop=8u span=1u
 .csparam t_step={t_step} t_stop={t_stop} span={span}
 
 *--- sources
 .param clock_rest=0 clock_other={vlogic} clock_cycles=0 sense_ac=0
 vsupply  vin_source  0  {vdd}
-ven      en_source   0  pwl(0 0 {t_enable} 0 {t_enable+1n} {vlogic})
+ven      en_source   0  {vlogic}
 vsel     sel_source  0  {vlogic}
 iload    vout        0  pwl(0 0 {t_load} 0 {t_load+1u} 10m {t_step} 10m {t_step+1u} 50m)
 
 .control
 save vout
-tran 1n $&t_stop
+tran 1n $&t_stop 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata loadstep.dat v(vout)

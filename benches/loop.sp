@@ -1,11 +1,13 @@
 * loop: loop gain by injection at SENSE, clock held, a linearized estimate
 .include benches/harness.spice
+.include benches/preset.spice
+.param preset_vin={vdd}
 
 *--- sources
-.param clock_rest=0 clock_other={vlogic} sense_ac=1
-.param t_enable=0.2u t_load=3u
+.param clock_rest=0 clock_other={vlogic} clock_cycles=100 sense_ac=1
+.param t_load=0.5u vin_step=0 t_step=0
 vsupply  vin_source  0  {vdd}
-ven      en_source   0  dc {vlogic} pwl(0 0 {t_enable} 0 {t_enable+1n} {vlogic})
+ven      en_source   0  {vlogic}
 vsel     sel_source  0  {high_range*vlogic}
 iload    vout        0  dc {load_ma*1m} pwl(0 0 {t_load} 0 {t_load+1u} {load_ma*1m})
 

@@ -1,18 +1,20 @@
 * psrr_transient: supply rejection at 10 kHz and 25 mA, clock running
 
 .include benches/harness.spice
+.include benches/preset.spice
+.param preset_vin={vdd}
 
 *--- timing
-* One whole 10 kHz period is analysed, after one tenth of a period of
-* the sine has passed, so that the loop's own step has died away.
-.param t_enable=0.2u t_load=3u t_sine=10u t_start=20u t_stop=120u
+* One whole 10 kHz period is analysed, from 4 us after the load step,
+* once the loop's own step has died away.
+.param t_load=0.5u t_sine=5u t_start=5.5u t_stop=105.5u
 .csparam t_start={t_start} t_stop={t_stop}
 .options reltol=1e-4
 
 *--- sources
 .param clock_rest=0 clock_other={vlogic} clock_cycles=0 sense_ac=0
 vsupply  vin_source  0  sin({vdd} 50m 10k {t_sine})
-ven      en_source   0  pwl(0 0 {t_enable} 0 {t_enable+1n} {vlogic})
+ven      en_source   0  {vlogic}
 vsel     sel_source  0  {high_range*vlogic}
 iload    vout        0  pwl(0 0 {t_load} 0 {t_load+1u} 25m)
 

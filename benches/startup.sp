@@ -2,7 +2,7 @@
 .include benches/harness.spice
 
 *--- timing
-.param t_enable=2u t_stop=16u span=1u
+.param t_enable=1u t_stop=14u span=1u
 .csparam t_enable={t_enable} t_stop={t_stop} span={span} high_range={high_range}
 
 *--- sources
@@ -17,11 +17,11 @@ vsel     sel_source  0  {high_range*vlogic}
 rload    vout        0  {r_load}
 
 .control
-save vout
-tran 1n $&t_stop
+save vout vin vpump xdut.xpump.t1 xdut.xpump.t2 xdut.xpump.pwell xdut.xpump.nwell xdut.gate
+tran 1n $&t_stop 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vout)
+wrdata startup.dat v(vout) v(vin) v(vpump) v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.pwell) v(xdut.xpump.nwell) v(xdut.gate)
 echo "enable $&t_enable" > startup.txt
 echo "stop $&t_stop" >> startup.txt
 echo "span $&span" >> startup.txt

@@ -29,6 +29,11 @@ xmc1  PWELL  T2     T1     PWELL  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5   
 xmc2  PWELL  T1     T2     PWELL  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmw1  PWELL  ENB    GND    GND    sky130_fd_pr__nfet_05v0_nvt   w=0.42  l=4           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
+* Below about 1.2 V of VIN the clock generator cannot drive ENB, and the
+* deep n-well's capacitance lifted the floating p-well 0.6 V above the
+* plates on a power-up ramp at ss_cold. This capacitor divides that down.
+xcpw  PWELL  GND    sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+
 *---------------------------------------------------------------------
 * Deep n-well
 *---------------------------------------------------------------------

@@ -6,8 +6,9 @@ import math
 import os
 import sys
 
-from measure.waveform import (MeasureError, cycle_mean, dropout, error_pct,
-                              held_point_check, loop_margins, need, read_table,
+from measure.waveform import (JUNCTION_NODES, MeasureError, cycle_mean, dropout,
+                              error_pct, held_point_check, junction_forward,
+                              loop_margins, need, read_table,
                               read_values, rejection_db, settle_time,
                               settled_mean, signed_worst, overshoot_pct,
                               tone_amplitude, undershoot)
@@ -76,23 +77,58 @@ def dropout_bench(folder):
     figure("dropout_mv", 1e3 * dropout(time, vin, vout, level, ramp, 0.01))
 
 
-def startup(folder):
-    values = read_values(os.path.join(folder, "startup.txt"))
-    enable, stop, span, high = need(values, "enable", "stop", "span", "high_range")
-    wave = read_table(os.path.join(folder, "startup.dat"), ["time", "v(vout)"])
-    time, vout = wave["time"], wave["v(vout)"]
+def junctions(wave):
+    forward = junction_forward({name: wave[column]
+                                for name, column in JUNCTION_NODES.items()})
+    for name, bias in forward.items():
+        figure(f"fwd_{name}_v", bias)
+    figure("fwd_max_v", max(forward.values()))
+
+
+def final_level(time, vout, stop, span, high):
+    """The settled output, which settling and overshoot are taken against,
+    so it must itself be within the accuracy limit of nominal."""
     level = nominal(int(high))
     final = settled_mean(time, vout, stop, span, SETTLED_SHARE * level)
     figure("vout_final_v", final)
-    # settling and overshoot are taken against the final level, so that
-    # level must itself be right
     if abs(error_pct(final, level)) > FINAL_LIMIT_PCT:
         raise MeasureError(f"final level {final:.4f} V is more than "
                            f"{FINAL_LIMIT_PCT:g} % from {level:g} V")
+    return final
+
+
+def startup(folder):
+    values = read_values(os.path.join(folder, "startup.txt"))
+    enable, stop, span, high = need(values, "enable", "stop", "span", "high_range")
+    wave = read_table(os.path.join(folder, "startup.dat"),
+                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+    time, vout = wave["time"], wave["v(vout)"]
+    final = final_level(time, vout, stop, span, high)
     before = time < enable
     figure("vout_before_enable_v", vout[before][-1])
     figure("settle_us", 1e6 * settle_time(time, vout, enable, final, 0.02))
     figure("overshoot_pct", overshoot_pct(time, vout, enable, final))
+    junctions(wave)
+
+
+def powerup(folder):
+    values = read_values(os.path.join(folder, "powerup.txt"))
+    ramp_end, stop, span, high = need(values, "ramp_end", "stop", "span", "high_range")
+    wave = read_table(os.path.join(folder, "powerup.dat"),
+                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+    time, vout = wave["time"], wave["v(vout)"]
+    final = final_level(time, vout, stop, span, high)
+    # the output may rise before the ramp ends, so the peak is taken from
+    # the start and the settling from the ramp's end
+    figure("settle_us", 1e6 * settle_time(time, vout, ramp_end, final, 0.02))
+    figure("overshoot_pct", overshoot_pct(time, vout, time[0], final))
+    junctions(wave)
+
+
+def stopped_clock(folder):
+    wave = read_table(os.path.join(folder, "stopped_clock.dat"),
+                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+    junctions(wave)
 
 
 def quiescent(folder):
@@ -118,7 +154,8 @@ def loadstep(folder):
 
 
 # nodes that every held-clock bench sets by .nodeset and must check
-HELD_NODES = ("vpump", "top1", "top2", "gate", "vout", "fb", "v1", "g2", "tail")
+HELD_NODES = ("vpump", "top1", "top2", "gate", "vout", "fb", "v1", "g2", "tail",
+              "pwell", "nwell", "ready", "stage2", "ready_bar")
 
 
 def held_state(path):
@@ -214,6 +251,8 @@ BENCHES = {
     "psrr": psrr,
     "loop": loop,
     "startup": startup,
+    "powerup": powerup,
+    "stopped_clock": stopped_clock,
     "quiescent": quiescent,
     "loadstep": loadstep,
     "psrr_transient": psrr_transient,

@@ -257,3 +257,45 @@ def held_point_check(transient, operating, tolerance):
                 f"{value:.4f} V at the stop edge")
         worst = max(worst, difference)
     return worst
+
+
+#----------------------------------------------------------------------
+# Well junctions
+#----------------------------------------------------------------------
+
+# deck columns of the nodes that bound the pump's junctions
+JUNCTION_NODES = {
+    "vin": "v(vin)",
+    "vpump": "v(vpump)",
+    "t1": "v(xdut.xpump.t1)",
+    "t2": "v(xdut.xpump.t2)",
+    "pwell": "v(xdut.xpump.pwell)",
+    "nwell": "v(xdut.xpump.nwell)",
+    "gate": "v(xdut.gate)",
+}
+
+
+def junction_forward(node):
+    """Largest forward bias (anode less cathode) of each well junction.
+
+    node maps the names of JUNCTION_NODES to waveforms. The deep n-well
+    is on VIN and the substrate on GND; the precharge pair's n+ sits in
+    the isolated p-well, the output pair's p+ in the switched n-well, and
+    the amplifier's output drain (GATE) in its VPUMP well.
+    """
+    missing = [name for name in JUNCTION_NODES if name not in node]
+    if missing:
+        raise MeasureError("no waveform for " + ", ".join(missing))
+    lowest_n = np.minimum.reduce([node["t1"], node["t2"], node["vin"]])
+    junctions = {
+        "pw_dnw": node["pwell"] - node["vin"],
+        "sub_dnw": -node["vin"],
+        "pwell_n": node["pwell"] - lowest_n,
+        "plate_nwell": np.maximum(node["t1"], node["t2"]) - node["nwell"],
+        "vpump_nwell": node["vpump"] - node["nwell"],
+        "nwell_sub": -node["nwell"],
+        "sub_n": -np.minimum.reduce([node[name] for name in
+                                     ("t1", "t2", "nwell", "pwell", "vpump", "vin")]),
+        "gate_vpump": node["gate"] - node["vpump"],
+    }
+    return {name: float(np.max(bias)) for name, bias in junctions.items()}

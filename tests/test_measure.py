@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure import post
-from measure.waveform import (MeasureError, cycle_mean, dropout, error_pct,
+from measure.waveform import (JUNCTION_NODES, MeasureError, junction_forward, cycle_mean, dropout, error_pct,
                               held_point_check, loop_margins, mean, read_table,
                               read_values, rejection_db, settle_time,
                               settled_mean, signed_worst, overshoot_pct,
@@ -267,6 +267,20 @@ def write_wave(folder, name, header, columns):
             handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
 
 
+def quiet_junctions(time):
+    """Pump nodes in their running state: nothing forward-biased."""
+    flat = np.ones_like(time)
+    return {"vin": 1.8 * flat, "vpump": 3.3 * flat, "t1": 3.3 * flat,
+            "t2": 1.8 * flat, "pwell": 1.7 * flat, "nwell": 3.3 * flat,
+            "gate": 2.2 * flat}
+
+
+def write_with_junctions(folder, name, time, vout, nodes=None):
+    nodes = nodes or quiet_junctions(time)
+    header = ["time", "v(vout)"] + [JUNCTION_NODES[n] for n in nodes]
+    write_wave(folder, name, header, [time, vout] + list(nodes.values()))
+
+
 def test_regulate_picks_larger_error(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 20e-6, 20001)
     vout = np.where(time < 10e-6, 1.2 * 1.01, 1.5 * 0.98)
@@ -331,7 +345,8 @@ def test_accuracy_bad_range_flag(tmp_path, monkeypatch):
 
 
 HELD_STATE = {"vpump": 3.2, "top1": 3.205, "top2": 1.8, "gate": 2.1, "vout": 1.5,
-              "fb": 0.6, "v1": 0.9, "g2": 2.2, "tail": 1.6}
+              "fb": 0.6, "v1": 0.9, "g2": 2.2, "tail": 1.6, "pwell": 1.7,
+              "nwell": 3.2, "ready": 3.2, "stage2": 3.2, "ready_bar": 0.0}
 
 
 def write_state(folder, phase, operating=None, skip=()):
@@ -405,7 +420,7 @@ def test_psrr_worse_phase_either_order(tmp_path, monkeypatch, capsys, worse):
 
 def test_startup_post(tmp_path, monkeypatch, capsys):
     time, vout = first_order_step(start=2e-6, stop=16e-6)
-    write_wave(tmp_path, "startup.dat", ["time", "v(vout)"], [time, vout])
+    write_with_junctions(tmp_path, "startup.dat", time, vout)
     (tmp_path / "startup.txt").write_text(
         "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -471,7 +486,8 @@ def test_pump_gain_missing_file(tmp_path, monkeypatch):
     assert post.main(["psrr"]) == 1
 
 
-@pytest.mark.parametrize("node", ["gate", "vout", "fb", "v1", "g2", "tail"])
+@pytest.mark.parametrize("node", ["gate", "vout", "fb", "v1", "g2", "tail",
+                                  "pwell", "nwell", "ready", "stage2"])
 def test_held_check_covers_every_nodeset(tmp_path, monkeypatch, node):
     write_held(tmp_path, "a", 1000.0)
     write_held(tmp_path, "b", 1000.0)
@@ -495,7 +511,7 @@ def test_held_state_missing_node(tmp_path):
     (1.465, 1, True), (1.46, 1, False), (1.535, 1, True), (1.54, 1, False)])
 def test_startup_final_level(tmp_path, monkeypatch, capsys, final, high, passes):
     time, vout = first_order_step(start=2e-6, stop=16e-6, final=final)
-    write_wave(tmp_path, "startup.dat", ["time", "v(vout)"], [time, vout])
+    write_with_junctions(tmp_path, "startup.dat", time, vout)
     (tmp_path / "startup.txt").write_text(
         f"enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range {high}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -518,3 +534,94 @@ def test_dropout_reference_is_settled_mean(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["dropout"]) == 0
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(45, abs=0.05)
+
+
+#----------------------------------------------------------------------
+# Well junctions
+#----------------------------------------------------------------------
+
+def test_junctions_quiet_state():
+    time = np.linspace(0, 1e-6, 11)
+    forward = junction_forward(quiet_junctions(time))
+    assert forward["pw_dnw"] == pytest.approx(-0.1)
+    assert forward["plate_nwell"] == pytest.approx(0.0)
+    assert forward["pwell_n"] == pytest.approx(-0.1)
+    assert forward["gate_vpump"] == pytest.approx(-1.1)
+    assert forward["sub_n"] == pytest.approx(-1.7)
+    assert max(forward.values()) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("plate", ["t1", "t2"])
+def test_junctions_either_plate(plate):
+    # one plate overshoots the n-well by 0.45 V for one sample, and dips
+    # 0.3 V below VIN (and the p-well) for another
+    time = np.linspace(0, 1e-6, 11)
+    nodes = quiet_junctions(time)
+    nodes["t1"], nodes["t2"] = nodes["t2"].copy(), nodes["t1"].copy()
+    nodes[plate] = nodes[plate].copy()
+    nodes[plate][3] = 3.75
+    nodes[plate][6] = 1.4
+    forward = junction_forward(nodes)
+    assert forward["plate_nwell"] == pytest.approx(0.45)
+    assert forward["pwell_n"] == pytest.approx(0.3)
+
+
+def test_junctions_collapsed_rail():
+    # VPUMP collapses under the held gate and below the p-well
+    time = np.linspace(0, 1e-6, 11)
+    nodes = quiet_junctions(time)
+    nodes["vpump"] = np.linspace(3.3, 1.5, 11)
+    nodes["nwell"] = nodes["vpump"].copy()
+    nodes["t1"] = nodes["vpump"].copy()
+    forward = junction_forward(nodes)
+    assert forward["gate_vpump"] == pytest.approx(0.7)
+    assert forward["plate_nwell"] == pytest.approx(0.3)
+
+
+def test_junctions_missing_node():
+    nodes = quiet_junctions(np.linspace(0, 1e-6, 11))
+    del nodes["pwell"]
+    with pytest.raises(MeasureError, match="pwell"):
+        junction_forward(nodes)
+
+
+def test_startup_prints_worst_junction(tmp_path, monkeypatch, capsys):
+    time, vout = first_order_step(start=2e-6, stop=16e-6)
+    nodes = quiet_junctions(time)
+    nodes["pwell"] = nodes["pwell"] + 0.35 * (time > 5e-6)
+    write_with_junctions(tmp_path, "startup.dat", time, vout, nodes)
+    (tmp_path / "startup.txt").write_text(
+        "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(out["fwd_pw_dnw_v"]) == pytest.approx(0.25, abs=1e-6)
+    assert float(out["fwd_max_v"]) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_powerup_peak_before_ramp_end(tmp_path, monkeypatch, capsys):
+    # VOUT follows VIN to 1.8 V during the ramp, then falls to 1.5 V with
+    # a 1 us time constant: 20 % overshoot, settled to 2 % after
+    # ln(0.3 / 0.03) us from the ramp's end
+    time = np.linspace(0, 30e-6, 30001)
+    ramp_end = 10e-6
+    vout = np.where(time < ramp_end, 1.8 * time / ramp_end,
+                    1.5 + 0.3 * np.exp(-(time - ramp_end) / 1e-6))
+    write_with_junctions(tmp_path, "powerup.dat", time, vout)
+    (tmp_path / "powerup.txt").write_text(
+        "ramp_end 10e-6\nstop 30e-6\nspan 1e-6\nhigh_range 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(out["overshoot_pct"]) == pytest.approx(20, abs=0.01)
+    assert float(out["settle_us"]) == pytest.approx(math.log(10), abs=1e-3)
+
+
+def test_powerup_wrong_final_level(tmp_path, monkeypatch):
+    time = np.linspace(0, 30e-6, 30001)
+    vout = np.minimum(1.2, 1.8 * time / 10e-6)
+    write_with_junctions(tmp_path, "powerup.dat", time, vout)
+    (tmp_path / "powerup.txt").write_text(
+        "ramp_end 10e-6\nstop 30e-6\nspan 1e-6\nhigh_range 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerup"]) == 1
