@@ -1,5 +1,6 @@
 * accuracy: output error over range, load and input
 .include benches/harness.spice
+.include benches/relaxed_steps.spice
 .include benches/preset.spice
 .param preset_vin=1.65
 

@@ -1,5 +1,6 @@
 * dropout: input less output at 50 mA, 1.5 V range
 .include benches/harness.spice
+.include benches/relaxed_steps.spice
 .include benches/preset.spice
 .param preset_vin=1.8
 

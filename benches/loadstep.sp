@@ -1,5 +1,6 @@
 * loadstep: undershoot for a 10 to 50 mA step, 1.5 V range
 .include benches/harness.spice
+.include benches/relaxed_steps.spice
 .include benches/preset.spice
 .param preset_vin={vdd}
 

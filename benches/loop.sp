@@ -1,5 +1,6 @@
 * loop: loop gain by injection at SENSE, clock held, a linearized estimate
 .include benches/harness.spice
+.include benches/relaxed_steps.spice
 .include benches/preset.spice
 .param preset_vin={vdd}
 

@@ -1,5 +1,6 @@
 * powerup: VIN ramped up with EN high, settling, overshoot and well junctions
 .include benches/harness.spice
+.include benches/relaxed_steps.spice
 
 *--- timing
 * VIN rises from 0 to its corner value in 10 us with EN, the clock, the

@@ -1,5 +1,6 @@
 * regulate: output error at 25 mA in both ranges
 .include benches/harness.spice
+.include benches/relaxed_steps.spice
 .include benches/preset.spice
 .param preset_vin={vdd}
 

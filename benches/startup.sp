@@ -1,5 +1,6 @@
 * startup: settling and overshoot from enable
 .include benches/harness.spice
+.include benches/relaxed_steps.spice
 
 *--- timing
 .param t_enable=1u t_stop=14u span=1u
