@@ -11,6 +11,12 @@
 * VPUMP has then drooped about 10 mV.
 .csparam t_read={(clock_cycles - 1)*50n + 66n} vlogic_level={vlogic}
 .csparam step_level={vin_step} step_time={t_step}
+* Phase b needs no VIN step: it runs phase_b_cycles periods at the final
+* VIN, which each bench sets (equal to clock_cycles where it steps nothing).
+.csparam cycles_b={phase_b_cycles} t_read_b={(phase_b_cycles - 1)*50n + 66n}
+* Each bench sweeps only the band it reads (ac_start to ac_stop, 20 points
+* a decade): an AC point costs about 0.05 s of CPU on this netlist.
+.csparam sweep_start={ac_start} sweep_stop={ac_stop}
 
 *---------------------------------------------------------------------
 * VPUMP hold
@@ -68,11 +74,17 @@ foreach high 1 0
     set phase = b
     alterparam clock_rest = 0
     alterparam clock_other = $&vlogic_level
+    alterparam clock_cycles = $&cycles_b
+    alterparam vin_step = 0
   end
   alterparam hold_r = 1e9
   alterparam drive_c = 1f
   reset
-  tran 1n $&t_read 0 10n
+  if $high = 1
+    tran 1n $&t_read 0 10n
+  else
+    tran 1n $&t_read_b 0 10n
+  end
 
   * state at the stop edge
   let last = length(time) - 1
@@ -190,7 +202,7 @@ foreach high 1 0
   echo "op_ready_bar $&value" >> held_{$phase}.txt
 
   * small signal
-  ac dec 20 1 1g
+  ac dec 20 $&sweep_start $&sweep_stop
   wrdata held_{$phase}.dat v(vin) v(vout) v(sense)
 end
 .endc

@@ -5,8 +5,10 @@
 .param preset_vin={vdd}
 
 *--- sources
-.param clock_rest=0 clock_other={vlogic} clock_cycles=100 sense_ac=1
-.param t_load=0.5u vin_step=0 t_step=0
+.param clock_rest=0 clock_other={vlogic} clock_cycles=40 phase_b_cycles=40 sense_ac=1
+.param t_load=0.2u vin_step=0 t_step=0
+* the crossing near 1 MHz, and the phase to -180 degrees above it
+.param ac_start=1k ac_stop=1g
 vsupply  vin_source  0  {vdd}
 ven      en_source   0  {vlogic}
 vsel     sel_source  0  {high_range*vlogic}

@@ -1,13 +1,16 @@
 * psrr: supply rejection at 25 mA, clock held, a linearized estimate
 .include benches/harness.spice
 .include benches/preset.spice
-.param preset_vin={vdd - 30m}
 
 *--- sources
 * VIN steps up by 30 mV at t_step, with the clock running, to give the
-* running pump's VPUMP/VIN; the clock is held 4 us later.
-.param clock_rest=0 clock_other={vlogic} clock_cycles=142 sense_ac=0
+* running pump's VPUMP/VIN; the clock is held 4 us later. Phase b, run
+* second, starts at the final VIN and is held after 60 periods.
+.param clock_rest=0 clock_other={vlogic} clock_cycles=142 phase_b_cycles=60 sense_ac=0
 .param t_load=0.5u vin_step=30m t_step=3u
+.param preset_vin={vdd - vin_step}
+* the row reads 10 kHz alone
+.param ac_start=1k ac_stop=100k
 vsupply  vin_source  0  dc {vdd} ac 1 pwl(0 {vdd-vin_step} {t_step} {vdd-vin_step} {t_step+0.2u} {vdd})
 ven      en_source   0  {vlogic}
 vsel     sel_source  0  {high_range*vlogic}

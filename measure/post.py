@@ -55,10 +55,17 @@ def accuracy(folder):
     segments = int(need(values, "segments")[0])
     if segments < 1:
         raise MeasureError("no segments")
-    wave = read_table(os.path.join(folder, "accuracy.dat"), ["time", "v(vout)"])
+    # each segment names the transient (accuracy_RUN.dat) that holds it
+    waves = {}
     errors = []
     for index in range(segments):
-        stop, high = need(values, f"stop{index}", f"high{index}")
+        stop, high, run = need(values, f"stop{index}", f"high{index}", f"run{index}")
+        if run != int(run) or run < 0:
+            raise MeasureError(f"run{index} must be a whole number, not {run:g}")
+        name = f"accuracy_{int(run)}.dat"
+        if name not in waves:
+            waves[name] = read_table(os.path.join(folder, name), ["time", "v(vout)"])
+        wave = waves[name]
         level = nominal(int(high))
         vout = settled_mean(wave["time"], wave["v(vout)"], stop, span,
                             SETTLED_SHARE * level)

@@ -315,13 +315,18 @@ def test_post_unknown_bench():
 
 
 def write_accuracy(folder, levels):
-    time = np.linspace(0, 8e-6 * len(levels), 4001 * len(levels))
-    vout = np.empty_like(time)
+    # two segments a transient, as the deck writes them
     lines = ["span 1e-6", f"segments {len(levels)}"]
-    for index, (level, high) in enumerate(levels):
-        vout[time >= index * 8e-6] = level
-        lines += [f"stop{index} {(index + 1) * 8e-6 - 1e-9}", f"high{index} {high}"]
-    write_wave(folder, "accuracy.dat", ["time", "v(vout)"], [time, vout])
+    for run in range(0, len(levels), 2):
+        pair = levels[run:run + 2]
+        time = np.linspace(0, 8e-6 * len(pair), 4001 * len(pair))
+        vout = np.empty_like(time)
+        for offset, (level, high) in enumerate(pair):
+            index = run + offset
+            vout[time >= offset * 8e-6] = level
+            lines += [f"stop{index} {(offset + 1) * 8e-6 - 1e-9}", f"high{index} {high}",
+                      f"run{index} {run // 2}"]
+        write_wave(folder, f"accuracy_{run // 2}.dat", ["time", "v(vout)"], [time, vout])
     (folder / "accuracy.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -340,6 +345,16 @@ def test_accuracy_extremes_either_order(tmp_path, monkeypatch, capsys, order):
 
 def test_accuracy_bad_range_flag(tmp_path, monkeypatch):
     write_accuracy(tmp_path, [(1.2, 2)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["accuracy"]) == 1
+
+
+@pytest.mark.parametrize("run", ["2", "0.5"])
+def test_accuracy_missing_or_bad_run(tmp_path, monkeypatch, run):
+    # a segment that names a transient not written, or no whole number
+    write_accuracy(tmp_path, [(1.2, 0), (1.5, 1)])
+    text = (tmp_path / "accuracy.txt").read_text().replace("run1 0", f"run1 {run}")
+    (tmp_path / "accuracy.txt").write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["accuracy"]) == 1
 
