@@ -26,9 +26,14 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Four runs at a time: with eight on this machine's eight cores the shared
+# memory system added a third to every run's CPU time (accuracy at tt: 104 s
+# alone, 115 s four at a time, 139 s eight at a time).
+SIGNOFF_JOBS ?= 4
+
 signoff:
 	@start=$$(date +%s); \
-	signoff run $(CONFIG); status=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "--- signoff run took $$(( $$(date +%s) - start )) s"; \
 	exit $$status

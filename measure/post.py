@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from measure.waveform import (JUNCTION_NODES, MeasureError, cycle_mean, dropout,
                               error_pct, held_point_check, junction_forward,
                               loop_margins, need, read_table,
@@ -133,9 +135,17 @@ def powerup(folder):
 
 
 def stopped_clock(folder):
+    values = read_values(os.path.join(folder, "stopped_clock.txt"))
+    (clock_stop,) = need(values, "clock_stop")
     wave = read_table(os.path.join(folder, "stopped_clock.dat"),
                       ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
-    junctions(wave)
+    # the junctions from the clock's stop on: the run starts from a preset
+    # operating point, a state that no chip passes through, whose first
+    # cycles start-up and power-up cover from a real start
+    held = wave["time"] >= clock_stop
+    if np.count_nonzero(held) < 2:
+        raise MeasureError(f"no waveform after the clock stops at {clock_stop:g} s")
+    junctions({name: column[held] for name, column in wave.items()})
 
 
 def quiescent(folder):

@@ -614,6 +614,31 @@ def test_startup_prints_worst_junction(tmp_path, monkeypatch, capsys):
     assert float(out["fwd_max_v"]) == pytest.approx(0.25, abs=1e-6)
 
 
+@pytest.mark.parametrize("when, expected", [(1e-6, 0.1), (8e-6, 0.35)])
+def test_stopped_clock_junctions_after_stop(tmp_path, monkeypatch, capsys, when, expected):
+    # the p-well 0.35 V above the plate for 1 us: before the clock stops
+    # at 5 us it is the preset start and is not read, after it it is; the
+    # p-well 0.1 V above the plate from 20 us is read either way
+    time = np.linspace(0, 30e-6, 3001)
+    nodes = quiet_junctions(time)
+    nodes["pwell"] = 1.7 + 0.45 * ((time >= when) & (time < when + 1e-6))
+    nodes["pwell"] = np.where(time >= 20e-6, 1.9, nodes["pwell"])
+    write_with_junctions(tmp_path, "stopped_clock.dat", time, np.full_like(time, 1.5), nodes)
+    (tmp_path / "stopped_clock.txt").write_text("clock_stop 5e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["stopped_clock"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(out["fwd_pwell_n_v"]) == pytest.approx(expected, abs=1e-6)
+
+
+def test_stopped_clock_stop_after_run(tmp_path, monkeypatch):
+    time = np.linspace(0, 30e-6, 3001)
+    write_with_junctions(tmp_path, "stopped_clock.dat", time, np.full_like(time, 1.5))
+    (tmp_path / "stopped_clock.txt").write_text("clock_stop 40e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["stopped_clock"]) == 1
+
+
 def test_powerup_peak_before_ramp_end(tmp_path, monkeypatch, capsys):
     # VOUT follows VIN to 1.8 V during the ramp, then falls to 1.5 V with
     # a 1 us time constant: 20 % overshoot, settled to 2 % after
