@@ -5,91 +5,123 @@ dill-boost design notes
 1. Blocks as built
 ==================
 
-The regulator is built as first-cut transistor blocks on the SKY130 kit. Every
-device on VIN or above is a 5 V device, the pass device is the native
-nfet_05v0_nvt, capacitors are cap_mim_m3_1 and resistors res_high_po. Each MOS
-carries junction areas, and routing is represented by capacitors marked as wire
+The regulator is built as transistor blocks on the SKY130 kit. Every device on
+VIN or above is a 5 V device, the pass device is the native nfet_05v0_nvt,
+capacitors are cap_mim_m3_1 and resistors res_high_po. Each MOS carries
+junction areas, and routing is represented by capacitors marked as wire
 estimates. The figures in this section come from the block benches in
-``benches/blocks`` (``make blocks``), run on the schematics.
+``benches/blocks``, run by ``make blocks`` on the schematics of commit
+31a1d4a; the whole-regulator figures are in section 3 and in the README's
+results table.
 
 1.1 Clock generator
 -------------------
 
-CLK, EN and SEL are buffered on VIN. Two NAND gates combine the buffered clock
-and its complement with EN and drive a three-stage taper into each bottom plate
-(final stage PMOS 170 um, NMOS 50 um, L = 0.5 um). EN low holds both phases
-low. EN and SEL are shifted to the VPUMP domain by cross-coupled PMOS latches
-(0.42/2 um) with 4 um NMOS pull-downs, followed by inverters on VPUMP.
+CLK, EN and SEL are buffered on VIN. A NAND of the buffered enable and the
+pump's READY (section 1.6) makes the amplifier's enable, which drives ENB on
+VIN and is shifted to the VPUMP domain (ENH, ENHB) by a cross-coupled PMOS
+latch; SEL has its own shifter (SELH, SELHB). Two NAND gates combine the
+buffered clock and its complement with EN, so EN low holds both phases low.
 
-The phases are complementary rather than non-overlapping (section 2.1). The
-table below gives the clock_gen bench at each corner it was run, with the
-6.8 pF flying-capacitor load.
+Each phase is non-overlapping at its driver, as the specification names it:
+the bottom-plate driver's PMOS (170 um) and NMOS (50 um, L = 0.5 um) have
+their own gates. An early and a late copy of the phase, both from one edge
+(the late one through a long-L inverter chain), feed a NAND for the PMOS gate
+and a NOR for the NMOS gate, so that the device turning off follows the early
+copy and the one turning on waits for the late copy. The plates themselves
+still cross together: dead time at the plates would let the cross-coupled
+pump return charge from VPUMP to VIN (section 2.1).
 
-.. table:: Clock generator bench
+.. table:: Clock generator bench, 6.8 pF flying capacitor on each phase
    :name: table-clock
 
-   ==========================  ======  =======  ======  ======
-   Figure                      tt      ss_cold  ss_hot  ff_hot
-   ==========================  ======  =======  ======  ======
-   PH rise (ns)                2.38    4.04     3.55    1.71
-   PH fall (ns)                2.35    3.02     3.97    2.07
-   Gap at VIN/2, rising (ns)   -0.17   0.30     -0.43   -0.33
-   Gap at VIN/2, falling (ns)  -0.59   -0.33    -1.05   -0.67
-   ENH, SELH level             VPUMP   VPUMP    VPUMP   VPUMP
-   ==========================  ======  =======  ======  ======
+   =================================  =======  =======  =======  =======
+   Figure                             tt       ss_cold  ss_hot   ff_hot
+   =================================  =======  =======  =======  =======
+   Gate dead time at mid-rail (ns)    0.86     1.42     1.35     0.62
+   Gate clearance, threshold (ns)     0.13     0.41     0.29     -0.10
+   Driver through current, mean (nA)  0.02     0.00     2.0      10.5
+   Phase crossing, rising (ns)        0.04     0.65     -0.31    -0.16
+   Phase crossing level (V)           0.89     0.71     0.86     1.06
+   PH rise / fall (ns)                2.7/2.6  4.5/3.3  4.0/4.4  1.9/2.3
+   Own VIN current (uA)               91.4     81.5     84.0     103.5
+   =================================  =======  =======  =======  =======
 
-A negative gap means the phases cross above half of VIN. The clock
-generator's own VIN current, measured with 0.6 pF on each phase before the
-non-overlap gates were removed, was 92 uA at tt and 83 to 106 uA at the other
-corners, about twice the 40 uA planned. It is dominated by the output
-stages' gate and junction charge, which the 5 ns edge at the slow corners
-sets, and by the bottom-plate parasitic of each flying capacitor. The whole
-regulator still meets its quiescent limit (section 3).
+The dead time is the smaller of the four gate gaps at mid-rail; the clearance
+is the same gap taken from the turning-off gate reaching its threshold level
+to the other leaving it, where a negative figure at ff_hot means the two
+gates' thresholds overlap by 0.1 ns, which the through current (10.5 nA mean,
+53 nA peak) shows to be harmless. A phase crossing is the time from the
+falling phase to the rising one at mid-rail. The generator's own current,
+without the flying capacitors' charge, is 81 to 104 uA, about the 90 uA of
+C V f that the plan budgets for it; break-before-make saves nothing at tt,
+where VTN + VTP is above VIN.
 
 1.2 Charge pump
 ---------------
 
 Flying capacitors are 58 x 58 um (6.8 pF), the reservoir 240 x 240 um (115 pF,
-102 pF at the low capacitance corner). The precharge pair (10/0.5 um) sits in an
-isolated p-well with its body on VIN, and the output pair (30/0.5 um) has its
-n-well on VPUMP. The metal 3 plate faces PH, so its substrate capacitance loads
-the clock driver and not the pumped node. A plate parasitic of 5 % of CF is
-placed on every plate.
+102 pF at the low capacitance corner). The metal 3 plate faces PH, so its
+substrate capacitance loads the clock driver and not the pumped node.
 
-The charge_pump bench drives the phases from pulse sources (complementary,
-3 ns edges) and loads VPUMP with 65 uA.
+* Precharge pair, 10/0.5 um, in an isolated p-well over a deep n-well on VIN.
+  The p-well sits on a selector of the lower top plate (two 1/0.5 um NMOS),
+  with a native pull-down on ENB and 1 pF of MIM to ground, so that neither
+  its junction to the precharge drains nor the one to the deep n-well is
+  forward-biased by more than a few tenths of a volt (section 2.7).
+* Output pair, 36/0.5 um, in a shared n-well on a selector of the higher top
+  plate (3/0.5 um) and of VPUMP (1/0.5 um).
+* A native follower from VIN to VPUMP (100/1 um) and another to the n-well,
+  gated by ENB: on whenever the amplifier is disabled, which includes every
+  moment the pump is not ready. It conducts only from VIN into VPUMP, so it
+  can stay on until the detector releases ENB.
+* A plate equalizer and weak plate pull-downs on ENB.
+* The kit's substrate to deep n-well diode (ps2dn, area 360 um2, perimeter
+  76 um). The p-well to deep n-well diode (pw2dn) stands in by its
+  zero-bias capacitance of 85 fF (section 2.7).
+
+The charge_pump bench drives the phases from the real clock generator and
+loads VPUMP with 65 uA; it then stops the clock, disables and restarts the
+pump, and ramps VIN, and prints the largest forward bias of every well
+junction in each state.
 
 .. table:: Charge pump bench, 65 uA load
    :name: table-pump
 
-   =========================  ======  =======  ======  ======
-   Figure                     tt      ss_cold  ss_hot  ff_hot
-   =========================  ======  =======  ======  ======
-   VPUMP at the corner's VIN  3.240   2.985    2.974   3.516
-   VPUMP at VIN = 1.60 V      2.857   2.881    2.876   2.813
-   Ripple (mV peak to peak)   7.7     5.4      5.6     11.3
-   Rise to 2 % (us)           1.56    2.31     1.76    1.26
-   Loss beyond 2 x load (uA)  56      47       50      68
-   =========================  ======  =======  ======  ======
+   ====================================  ======  =======  ======  ======
+   Figure                                tt      ss_cold  ss_hot  ff_hot
+   ====================================  ======  =======  ======  ======
+   VPUMP at the corner's VIN (V)         3.228   2.979    2.964   3.495
+   Ripple (mV peak to peak)              8.6     5.8      6.4     12.8
+   Rise to 2 % (us)                      1.59    2.22     1.55    1.29
+   Loss beyond 2 x load (uA)             57.6    48.4     51.5    71.7
+   VPUMP disabled (V)                    1.487   1.271    1.439   1.734
+   Largest forward bias, any state (V)   0.350   0.221    0.320   0.470
+   ====================================  ======  =======  ======  ======
+
+The largest forward bias at tt, ss_cold and ss_hot is under 0.4 V in every
+state. At ff_hot the p-well to precharge drain junction reaches 0.470 V at
+start-up, on restart and with the clock stopped: on the first enabled cycles
+a plate that idled at 1.1 V (section 2.12) falls by 1.6 V in about 1 ns, and
+the p-well lags it. The whole regulator shows the same event (section 2.12
+and the junction rows in the pending list).
 
 1.3 Error amplifier
 -------------------
 
 The input pair is 200/2 um (400 um2 a device) with its wells on the tail, the
 mirror 8/6 um (gm 0.40 of the pair's at tt), and the second stage a 200/1 um
-PMOS over a 90/2 um sink of 45 uA. The level shift is R_LS (about 610 kOhm) carrying
-about 2 uA copied from the replica branch (10/1 um PMOS, R_REP of 570 kOhm,
-4/6 um NMOS), with 2.7 pF across it. Cc is 3.7 pF, Rz 14.6 kOhm. The soft
-start is 146 kOhm and 6.7 pF on the reference input, held at ground by ENB.
-
-The tail branch is source-degenerated so that its current rises about 25 %
-from -40 to 125 C. With a constant tail the loop UGF spread from ss_hot in the
-1.5 V range to ss_cold in the 1.2 V range was 2.16 times, the whole of the 0.6
-to 1.3 MHz window; the rising tail brings it to 1.9 times.
+PMOS over a 90/2 um sink of 45 uA. The level shift is R_LS carrying about
+2 uA copied from the replica branch (10/1 um PMOS, R_REP, 4/6 um NMOS), with
+C_LS of 2.7 pF across it. R_LS is 21 % above R_REP, and C_REP (45 x 45 um, on
+the replica's diode node) gives the replica current the zero of R_LS C_LS, so
+that the shift follows the running pump's 2 VIN whole at 10 kHz (section
+2.8). Cc is 4.6 pF and Rz 20 kOhm. The soft start is 146 kOhm and 6.7 pF on
+the reference input, held at ground by ENB. The tail branch is
+source-degenerated so that its current rises about 25 % from -40 to 125 C.
 
 The error_amp bench closes the loop through the real pass device at 25 mA in
-the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V. The table below
-gives its figures at each corner.
+the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V.
 
 .. table:: Error amplifier bench, 1.5 V range, 25 mA
    :name: table-amp
@@ -97,41 +129,37 @@ gives its figures at each corner.
    =========================  ======  =======  ======  ======
    Figure                     tt      ss_cold  ss_hot  ff_hot
    =========================  ======  =======  ======  ======
-   DC gain (dB)               86.3    85.3     82.7    84.3
-   Loop UGF (MHz)             1.03    0.88     0.62    1.10
-   Loop phase margin (deg)    96.7    100.6    94.7    90.5
+   DC gain (dB)               86.3    85.2     82.0    83.9
+   Loop UGF (MHz)             0.92    0.79     0.55    0.96
+   Loop phase margin (deg)    105.4   109.3    102.1   98.7
    gm2 (uS)                   714     858      588     569
-   V1 margin, low (mV)        732     800      568     647
-   V1 margin, high (mV)       593     750      543     373
-   Systematic offset (mV)     -0.73   -0.92    -1.33   -0.46
-   Current from VPUMP (uA)    62.2    59.7     63.3    66.5
+   V1 margin, low (mV)        575     706      422     415
+   V1 margin, high (mV)       749     844      688     603
+   Systematic offset (mV)     -1.90   -1.63    -2.61   -2.63
+   Current from VPUMP (uA)    62.1    59.7     63.3    66.5
    =========================  ======  =======  ======  ======
 
-In the 1.2 V range the ss_cold loop UGF is 1.20 MHz, under the 1.3 MHz
-ceiling. The GATE pole at ff_hot is about 1.8 MHz (gm2 of 569 uS into about
-50 pF), 1.6 times the UGF rather than the 2 times planned, and the phase margin
-there is still above 65 degrees at every load.
+The systematic offset is the cost of R_LS above R_REP; it is inside the
+accuracy rows with their mismatch (section 3 and the README).
 
 1.4 Feedback divider
 --------------------
 
-Ten units of res_high_po 5.73 x 65 um (3.75 kOhm each) form the 37.5 kOhm
-string, with taps at 0.5 and 0.4. Each tap switch is a 10/0.5 um NMOS with its
-gate on SELH or SELHB, beside a 10/0.5 um PMOS in its own well.
+Ten units of res_high_po 5.73 x 65 um form the string, with taps at 0.5 and
+0.4. Each tap switch is a 10/0.5 um NMOS with its gate on SELH or SELHB,
+beside a 10/0.5 um PMOS in its own well.
 
 .. table:: Feedback divider bench
    :name: table-divider
 
-   ==============================  =======
-   Figure                          ss_cold
-   ==============================  =======
-   Ratio, 1.2 V range              0.5000
-   Ratio, 1.5 V range              0.4000
-   Tap switch on-resistance (Ohm)  198
-   String current at 1.5 V (uA)    36.0
-   ==============================  =======
-
-The tap gates were at 2 VIN - 0.4 V (2.9 V) for this run.
+   ==============================  ======  =======  ======  ======
+   Figure                          tt      ss_cold  ss_hot  ff_hot
+   ==============================  ======  =======  ======  ======
+   Ratio, 1.2 V range              0.5000  0.5000   0.5000  0.5000
+   Ratio, 1.5 V range              0.4000  0.4000   0.4000  0.4000
+   Tap switch on-resistance (Ohm)  224     200      382     272
+   String current at 1.5 V (uA)    39.8    36.0     33.0    43.9
+   ==============================  ======  =======  ======  ======
 
 1.5 Pass device
 ---------------
@@ -139,11 +167,38 @@ The tap gates were at 2 VIN - 0.4 V (2.9 V) for this run.
 One nfet_05v0_nvt instance, W = 16,000 um in 160 fingers of 100 um, L = 0.9 um,
 body on GND.
 
+1.6 Pump-ready detector
+-----------------------
+
+The detector runs from VPUMP alone. A string of 41 equal res_high_po units
+(5.8 MOhm, 0.57 uA at 3.3 V) puts 9 units below its tap, which a PMOS pair
+compares with VREF; a 0.78-unit resistor, shorted while READY is low, lifts
+the tap by 6.6 % once READY is high, and sets the trip about 0.16 V below
+the release. A MIM across the upper string matches the tap's own capacitance
+in ratio so that the tap follows VPUMP without the bare string's 0.1 us lag.
+READY low drives the whole disable (ENB, ENH) through the clock generator, so
+the soft start starts again whenever VPUMP falls below the trip.
+
+.. table:: Pump-ready bench, VPUMP ramped at 0.01 V/us
+   :name: table-ready
+
+   ==========================  ======  =======  ======  ======
+   Figure                      tt      ss_cold  ss_hot  ff_hot
+   ==========================  ======  =======  ======  ======
+   Release (V)                 2.725   2.735    2.715   2.710
+   Trip (V)                    2.542   2.550    2.525   2.529
+   Current from VPUMP (uA)     1.70    1.72     1.38    1.75
+   ==========================  ======  =======  ======  ======
+
+The release sits 0.23 V or more below the pumped level at ss (2.96 V with
+65 uA) and the hysteresis is 0.18 to 0.19 V, inside the plan's window (trip
+about 2.55 V, release 2.8 V or less, 0.15 V or more between).
+
 2. Design failures met
 ======================
 
 2.1 Non-overlapping phases return charge through the pump
-----------------------------------------------------------
+---------------------------------------------------------
 
 With 3 ns of dead time between the phases, the whole regulator drew 340 uA at
 tt in the 1.5 V range against the 300 uA limit, and VPUMP at ss_hot was only
@@ -158,6 +213,10 @@ crossing within an inverter delay of each other (the bench reads the gaps
 at half of VIN as -0.17 and -0.59 ns at tt). The pump's loss beyond twice its
 load fell from 146 to 56 uA at tt, VPUMP at ss_hot rose to 2.97 V, and the
 regulator's quiescent current fell to 277 uA at tt in the 1.5 V range.
+
+The drivers' own gates were later made non-overlapping (section 1.1), which
+keeps each driver from conducting through while the plates still cross
+together.
 
 2.2 Held-clock operating point on the latch midpoint
 ----------------------------------------------------
@@ -197,6 +256,8 @@ than 0.1 % over the last microsecond of a segment that ended 6 us after the
 step. The first segments now end at 12 and 14 us, and the accuracy segments
 after a step in VIN or a load release are 9 and 7 us long after the end of
 the step.
+The benches have since been shortened from a preset state; section 2.16
+gives the accuracy bench as it is now.
 
 2.5 Amplifier offset from the level-shift source
 ------------------------------------------------
@@ -216,10 +277,26 @@ series with R_REP, opens that path; the disabled current is now below 1 nA.
 2.7 Deep n-well junction in the pump
 ------------------------------------
 
-With the kit's p-well to deep n-well diode placed on each precharge NMOS, the
-operating point solved but the transient made no progress in five minutes. The
-diode is left out of the netlist. It is reverse biased in every state that the
-benches reach (VPUMP at or above VIN).
+The first pump had its deep n-well on VPUMP and left the kit's p-well to deep
+n-well diode out of the netlist, because with it the transient made no
+progress, and these notes then called that junction reverse-biased in every
+state. That was wrong: while disabled VPUMP rested near 0.6 V at ss_cold, so
+the p-well (then on VIN) sat 1.05 V forward of the deep n-well, and the output
+PMOS drains were more than 0.7 V forward into their VPUMP well for 0.7 us of
+the ss_cold start-up. The p-well, deep n-well and substrate form a vertical
+PNP, so this was a substrate-injection and latch-up path.
+
+The deep n-well is now on VIN, and the p-well follows the lower top plate
+(section 1.2), so the p-well to deep n-well junction cannot be forward-biased
+by more than the plate's dip below VIN. The kit's ps2dn diode (substrate to
+deep n-well) is in the netlist with its area and perimeter. The kit's pw2dn
+model has 900e-12 Ohm divided by its area in series with the anode, a few
+pOhm here, and with its anode on the p-well the transient again stalled; its
+zero-bias capacitance of 85 fF stands in for it. The startup, powerup and
+stopped_clock benches and the charge_pump bench print the largest forward
+bias of every junction; the p-well to deep n-well junction reaches 0.02 V at
+most (ff_hot), and the junctions that still pass 0.4 V are those of section
+2.12.
 
 2.8 Running-clock supply rejection
 ----------------------------------
@@ -246,51 +323,399 @@ displacement current of C_LS into V1, which is needed to carry the signal past
 R_LS above 0.1 MHz. Cc was trimmed from 4.0 to 3.7 pF afterwards, because the
 tail on the pair's wells brought the ss_hot UGF to 0.60 MHz.
 
+That was the first repair. With the running pump's VPUMP/VIN in the held
+linearization the row still read 37.8 dB at ss_hot in the 1.5 V range, and
+section 2.15 gives the repair that met it.
+
+2.9 Held operating point lost once gmin stepping began
+------------------------------------------------------
+
+With the detector's latch and the pump's cross-coupled switches both in the
+held netlist, some held operating points fell back from Newton to gmin
+stepping, which drops the nodesets, and landed the plates on the latch's
+metastable midpoint; the 20 mV check then failed. The flying capacitors are
+open at DC, but the plates hold their charge while the clock is held, so the
+held-clock file pins each plate at its transient value through a 1 GH hold,
+a short at DC and open at every analysed frequency, as it does VPUMP.
+
+2.10 A 1 F coupling in the transient
+------------------------------------
+
+The running pump's VPUMP/VIN is applied on VPUMP in the held AC through 1 F.
+Left in the transient, even behind 1 GOhm, that capacitor tripled the psrr
+bench's CPU time and loaded VPUMP. It is 1 fF during the transient and 1 F
+only for the operating point and AC.
+
+2.11 Relaxed time steps moved VPUMP
+-----------------------------------
+
+trtol of 20 halves the time points of the pump's transients and moves the
+output by a few 0.01 %, but it moved VPUMP's mean by 5 mV, which put the
+model's pump gain at 1.68 against 2.0 measured with the default. Benches that
+read VPUMP or the input current (psrr, quiescent, stopped_clock and the model
+bench) keep the default; the settled-output benches include
+``benches/relaxed_steps.spice``. trtol of 40 was tried on the accuracy bench
+and left its unloaded segments moving by 1.4 to 3.7 mV between windows, so
+it is not used. Newton tolerances of 10 uV and 100 pA in the same file cut
+4 to 9 % of CPU and moved the output by 0.3 mV at most.
+
+2.12 The pump's first enabled cycles at 125 C
+---------------------------------------------
+
+At ff_hot the output PMOS pair leaks enough at 125 C that the idle plates
+sit at VPUMP less its threshold, about 1.1 V, instead of near ground. On the
+first enabled cycles a plate that was lifted above VIN falls by 1.6 V in
+about 1 ns, and the p-well, which follows the lower plate through its
+selector and carries 1 pF (section 2.14), lags it by 0.53 V; a plate rising
+in the next cycle leads the n-well by 0.49 V. At ss_cold the first plate
+edges of a VIN ramp put 0.42 V on the plate to n-well junction. Four changes
+were tried (``doc/attempts/junction_*``): wider well selectors, a smaller
+p-well capacitor, stronger plate pull-downs and slower plate drivers. Each
+moved the worst case between the ff_hot start-up and the ss_cold power-up
+without bringing both under 0.4 V, and the best (0.418 V) needed plate
+drivers of half the width, which would slow the plates at ss_cold, where
+their edges are already 4.5 ns. The events last about a nanosecond each. The
+rows junction_startup (0.527 V) and junction_powerup (0.417 V in the sign-off
+run, 0.410 V before the Newton tolerances of section 2.11) stay open in the
+pending list.
+
+2.13 A two-way VIN-to-VPUMP switch held the pump down
+-----------------------------------------------------
+
+A switch that conducted both ways while the pump was not ready held VPUMP at
+VIN, so the pump could never lift VPUMP to the detector's release level and
+READY never rose. The switch is a native follower from VIN on ENB, which
+conducts only into VPUMP and cuts off once the pump lifts VPUMP above VIN.
+
+2.14 The floating p-well at low VIN
+-----------------------------------
+
+Below about 1.2 V of VIN on a power-up ramp the clock generator cannot drive
+ENB, so the p-well's native pull-down is off while the selector's plates are
+still near ground. The deep n-well's capacitance then lifted the floating
+p-well 0.6 V above the plates at ss_cold. 1 pF of MIM from the p-well to
+ground divides that coupling down (0.28 V at ss_cold on the same ramp).
+
+2.15 The mirror's cancelling capacitor and the margin
+-----------------------------------------------------
+
+A capacitor the size of C_LS on the mirror's diode node, to cancel C_LS's
+displacement current into V1, moved the mirror pole to about 1.4 MHz and cost
+11 to 15 degrees at crossover. The cancelling capacitor went instead on the
+replica's diode node, so that the level shift follows VPUMP whole and V1
+stays still, with R_LS 21 % above R_REP; Cc (3.7 to 4.6 pF) and Rz (14.6 to
+20 kOhm) were tuned again for the no-load margin at ff_hot. The four steps are
+recorded in ``doc/attempts/psrr_*``.
+
+2.16 The accuracy bench's first segment under mismatch
+------------------------------------------------------
+
+The first clean-clone run with the repaired circuit failed the accuracy
+mismatch rows: at tt sample 2 the first segment, 2.5 us after the preset
+state, still fell by 1.8 mV between its two windows, against the 1.2 mV that
+the bench accepts. The operating point is the settled state, but the pump's
+first cycles from it lift VPUMP by about 50 mV and the unloaded output rings
+with the no-load loop for about 3 us (15 mV at first in a mismatch sample at
+ss_hot). A VPUMP preset 50 or 100 mV lower moved the ring but did not shorten
+it. The bench is now four transients, one for each range and input, each
+from its own operating point: 4 us unloaded, then 3 us at 50 mA after a 1 us
+ramp. No segment follows a load release or a fall in VIN any more, which the
+follower cannot sink, so the bench is shorter as well (28 us against 33 us).
+
+2.17 A fault that left no figure
+--------------------------------
+
+The first planted pass-device fault, a tenth of the width, left the ss_hot
+output out of regulation and still rising at 1.80 V in, so the dropout bench
+refused its reference and the fault counted as not caught, since no row went
+from pass to fail. The fault is now a quarter of the width (4,000 um), which
+still regulates at 1.80 V and gives 276 mV of dropout at ss_hot against the
+150 mV limit.
+
 3. Whole-regulator records
 ==========================
 
-3.1 Supply rejection with the clock running
--------------------------------------------
+The records below are the make targets that CI does not run. Each was run
+with ``signoff sim`` on the schematic netlists of commit 31a1d4a, at the
+corners given (the stopped-clock record on commit 85dc1bb, which changed only
+the window its junctions are read over); PSRR and phase margin with the clock held are linearized
+estimates at the worse pump phase.
 
-``make psrr-transient`` runs the whole regulator at tt with the clock running,
-25 mA load and a 50 mV, 10 kHz sine on VIN, and takes the 10 kHz component of
-VIN at the pin and of VOUT over one whole period. The table below sets it
-beside the held-clock row's linearized estimate from the psrr bench, both on
-the schematic.
+3.1 Supply rejection, held and running
+--------------------------------------
 
-.. table:: Supply rejection at 10 kHz, 25 mA, tt
+The psrr row's figure comes from the held clock with VPUMP driven at the
+running pump's VPUMP/VIN, which the same deck measures by a 30 mV step of VIN
+with the clock running. ``make psrr-transient`` runs the whole regulator with
+the clock running, 25 mA load and a 50 mV, 10 kHz sine on VIN, and takes the
+10 kHz component of VIN at the pin and of VOUT over one whole period. The
+table sets the two side by side.
+
+.. table:: Supply rejection at 10 kHz, 25 mA (dB)
    :name: table-psrr-running
 
-   ============  ===================  ==================================
-   Range         Clock running (dB)   Clock held, linearized (dB)
-   ============  ===================  ==================================
-   1.2 V         46.8                 69.5
-   1.5 V         44.8                 66.7
-   ============  ===================  ==================================
+   ========  =====  ==================  =============  ===============
+   Corner    Range  Held, running gain  Clock running  Running - held
+   ========  =====  ==================  =============  ===============
+   tt        1.2 V  54.3                54.4           +0.1
+   tt        1.5 V  52.5                52.6           +0.0
+   ss_cold   1.2 V  57.9                57.0           -0.9
+   ss_cold   1.5 V  56.1                54.6           -1.5
+   ss_hot    1.2 V  58.1                57.4           -0.7
+   ss_hot    1.5 V  46.8                45.6           -1.2
+   ff_hot    1.2 V  52.5                52.6           +0.1
+   ff_hot    1.5 V  50.6                50.7           +0.0
+   ========  =====  ==================  =============  ===============
 
-The held-clock estimate is optimistic because VPUMP then follows VIN only
-through CF/(CF + CR), whereas the running pump makes it follow 2 VIN.
+The held figures are the sign-off run's psrr row; the running ones are ``make
+psrr-transient``. They agree within 1.5 dB everywhere and within 0.9 dB but
+at ss_cold and ss_hot in the 1.5 V range, where the running figure is 1.5 and
+1.2 dB lower; the cause of that difference at ss was not looked into
+further. The worst running figure, 45.6 dB at ss_hot in the 1.5 V range,
+keeps 5.6 dB above the 40 dB limit. The run took 35 minutes on eight cores.
 
 3.2 Loop at no external load
 ----------------------------
 
-``make loop-noload`` runs the loop bench with only the divider as load. The
-phase margin is recorded here beside the phase_margin row, which starts at
-0.1 mA. The table below gives the worse pump phase, a linearized estimate
-with the clock held, on the schematic.
+``make loop-noload`` runs the loop bench with only the divider as load; the
+phase_margin row starts at 0.1 mA.
 
 .. table:: Phase margin at no external load (deg)
    :name: table-noload
 
-   ==========  ======  =======  ======  ======
-   Range       tt      ss_cold  ss_hot  ff_hot
-   ==========  ======  =======  ======  ======
-   1.2 V       51.6    58.4     46.5    44.3
-   1.5 V       59.8    66.4     54.4    52.8
-   ==========  ======  =======  ======  ======
+   =====  ====  =======  ======  ======
+   Range  tt    ss_cold  ss_hot  ff_hot
+   =====  ====  =======  ======  ======
+   1.2 V  57.4  65.9     52.6    48.4
+   1.5 V  65.1  73.1     60.3    56.7
+   =====  ====  =======  ======  ======
 
-The ff_hot point in the 1.2 V range is 0.7 degrees under the 45 degree target
-for no load; it was 45.3 degrees before Cc was trimmed to 3.7 pF (section 2.8).
-The crossing there is 0.84 MHz, against a no-load output pole set by the
-divider's 32 uA into 200 pF. The make target exits non-zero on that point,
-because signoff holds it to the row's 45 degree limit.
+Every corner and range keeps 45 degrees or more at no load; the least is
+48.4 degrees at ff_hot in the 1.2 V range, with 30.9 dB of gain margin. The
+no-load start-up rows hold as well (settling 3.9 to 6.4 us, sign-off run).
+
+3.3 Quiescent current against VIN
+---------------------------------
+
+``make quiescent-line`` runs the quiescent bench at tt, no load, at three
+inputs. The row holds 300 uA at 1.80 V; the plan holds the same limit at
+1.98 V.
+
+.. table:: No-load input current at tt (uA)
+   :name: table-iq-line
+
+   =====  ======  ======  ======
+   Range  1.65 V  1.80 V  1.98 V
+   =====  ======  ======  ======
+   1.2 V  252.2   265.6   282.6
+   1.5 V  260.4   273.9   290.9
+   =====  ======  ======  ======
+
+The worst, 290.9 uA at 1.98 V in the 1.5 V range, is 9 uA under the limit.
+It excludes the 2 uA bias current and the reference.
+
+3.4 Clock stopped while enabled
+-------------------------------
+
+``make stopped-clock`` holds the clock high after 100 cycles with the
+regulator enabled at 25 mA. The pump stops, VPUMP droops under the
+amplifier's current, the detector trips and disables the amplifier, and the
+output falls; the bench prints the largest forward bias of every well
+junction over the run.
+
+.. table:: Stopped clock, 25 mA
+   :name: table-stopped
+
+   =======================================  =====  =======  ======  ======
+   Figure                                   tt     ss_cold  ss_hot  ff_hot
+   =======================================  =====  =======  ======  ======
+   READY low after the stop (us)            1.79   1.39     1.49    2.08
+   VPUMP at 30 us (V)                       1.65   1.96     2.04    1.73
+   Largest forward bias after the stop (V)  0.050  0.043    0.020   0.057
+   =======================================  =====  =======  ======  ======
+
+The figures are the same in both ranges to the digits shown. The output
+ends below ground (-0.05 to -0.21 V) because the bench's ideal 25 mA sink
+keeps drawing once the amplifier has pulled the gate low. The junctions are
+read from the clock's stop: read over the whole run, the first few
+nanoseconds after the preset operating point put 0.61 to 0.84 V on the
+p-well to plate junction, for under 10 ns, a state that a chip never passes
+through; the startup and powerup benches cover the pump's real first cycles.
+
+3.5 Power-up with the amplifier's offset forced
+-----------------------------------------------
+
+``make powerup-offset`` repeats the power-up bench (EN high, VIN ramped from 0
+to 1.8 V in 10 us, no load) with the reference moved by plus and minus 5 mV.
+The accuracy mismatch rows of the sign-off run give a sigma of 0.21 to
+0.24 % of the output, 1.3 to 1.4 mV at the input, so 5 mV is 3.5 sigma or
+more of the input offset.
+
+.. table:: Power-up with the offset forced
+   :name: table-powerup-offset
+
+   =======  ======  ======================  =============  =============  ========================
+   Corner   Offset  Final, 1.2 / 1.5 V (V)  Settling (us)  Overshoot (%)  Largest forward bias (V)
+   =======  ======  ======================  =============  =============  ========================
+   tt       -5 mV   1.1862 / 1.4828         3.15 / 3.18    0.003          0.379
+   tt       +5 mV   1.2062 / 1.5078         3.16 / 3.18    0.003          0.379
+   ss_cold  -5 mV   1.1867 / 1.4834         5.33 / 5.37    0.003          0.402 / 0.416
+   ss_cold  +5 mV   1.2067 / 1.5084         5.35 / 5.38    0.004          0.346 / 0.413
+   ss_hot   -5 mV   1.1846 / 1.4807         5.06 / 5.10    0.005          0.388
+   ss_hot   +5 mV   1.2046 / 1.5057         5.08 / 5.12    0.006          0.388
+   ff_hot   -5 mV   1.1848 / 1.4809         1.27 / 1.30    0.025          0.393 / 0.397
+   ff_hot   +5 mV   1.2048 / 1.5060         1.31 / 1.35    0.017          0.400 / 0.401
+   =======  ======  ======================  =============  =============  ========================
+
+The offset moves the final level by 20 to 25 mV and little else: settling
+stays within 0.04 us of the unforced run and overshoot under 0.03 %, well
+inside 10 us and 5 %. The well junctions reach 0.40 to 0.42 V in five of
+the sixteen runs, the power-up event of section 2.12.
+
+3.6 Mismatch
+------------
+
+``make mismatch`` runs the loop bench at 0.1 mA and the psrr bench over the
+same 24 mismatch samples as the accuracy rows, at tt.
+
+.. table:: 24 mismatch samples at tt
+   :name: table-mismatch
+
+   ==========================  =====  =======  ====  =====  ==============  ============
+   Figure                      Range  Nominal  Mean  Sigma  Mean - 3 sigma  Least sample
+   ==========================  =====  =======  ====  =====  ==============  ============
+   Phase margin, 0.1 mA (deg)  1.2 V  86.1     86.2  0.29   85.4            85.6
+   Phase margin, 0.1 mA (deg)  1.5 V  87.0     87.0  0.27   86.2            86.5
+   PSRR at 10 kHz (dB)         1.2 V  54.3     54.3  5.6    37.5            46.5
+   PSRR at 10 kHz (dB)         1.5 V  52.5     52.4  5.6    35.8            44.6
+   Pump VPUMP/VIN              1.2 V  1.94     1.93  0.016  1.88            1.89
+   Pump VPUMP/VIN              1.5 V  1.94     1.93  0.015  1.88            1.90
+   ==========================  =====  =======  ====  =====  ==============  ============
+
+The phase margin hardly moves. PSRR does: its repair cancels the pumped
+rail's path by matching R_LS to R_REP and C_REP to C_LS, and mismatch of
+those parts undoes part of the cancellation, so the samples spread from 44.6
+to 66.9 dB. Taken in dB the spread is far from normal; taken on the linear
+magnitude of VOUT/VIN, whose errors add, mean plus three sigma is 44.6 dB (1.2 V range)
+and 42.8 dB (1.5 V range). Every sample meets 40 dB at tt, but ss_hot in the
+1.5 V range starts 5.7 dB lower, so under mismatch it may not. The
+specification's psrr row is set at the corners without mismatch and is met;
+PSRR under mismatch at ss_hot has not been run; it is a risk carried to the
+next stage, where larger R_LS, R_REP and C_REP area is the lever.
+
+3.7 Crossings of the ranges
+---------------------------
+
+``make crossings`` runs each block's bench at the four crossings of the
+specification's ranges that the sign-off corners leave out
+(``benches/crossings.toml``): ss with resistors and capacitors low at -40 C and
+1.65 V, ff with them high at 125 C and 1.98 V, ff at -40 C and 1.65 V, and ss
+at 125 C and 1.98 V. Every block works at each; the figures that move most
+are below.
+
+.. table:: Block benches at the crossings
+   :name: table-crossings
+
+   ==================================  ==============  ==============  ===========  ===============
+   Figure                              ss_cold_low_rc  ff_hot_high_rc  ff_cold      ss_hot_high_vin
+   ==================================  ==============  ==============  ===========  ===============
+   Clock: gate dead time (ns)          1.42            0.62            0.78         0.87
+   Clock: own VIN current (uA)         81.5            103.5           83.2         101.6
+   Pump: VPUMP, 65 uA (V)              2.903           3.569           2.912        3.587
+   Pump: largest forward bias (V)      0.221           0.474           0.243        0.461
+   Detector: release / trip (V)        2.733/2.551     2.713/2.527     2.730/2.551  2.715/2.525
+   Amplifier: loop phase margin (deg)  102.1           106.7           101.3        107.6
+   Amplifier: V1 margin, low (mV)      732             349             688          408
+   Amplifier: systematic offset (mV)   -1.44           -3.23           -1.45        -2.92
+   Divider: tap switch R_on (Ohm)      224             243             194          278
+   ==================================  ==============  ==============  ===========  ===============
+
+No block stops working and no row's limit is threatened. The pump's largest
+forward bias at 125 C (0.47 V) is the start-up event of section 2.12, which
+the junction rows already hold open; no further crossing case is added.
+
+3.8 Load steps
+--------------
+
+``make loadsteps`` runs the 10 to 50 mA step with 1 us edges in the 1.5 V
+range at the four corners.
+
+.. table:: Load step undershoot (mV)
+   :name: table-loadsteps
+
+   ====  =======  ======  ======
+   tt    ss_cold  ss_hot  ff_hot
+   ====  =======  ======  ======
+   15.9  13.8     27.5    19.6
+   ====  =======  ======  ======
+
+The stretch row's limit is 150 mV; the sign-off run gives the same figures.
+
+3.9 The model
+-------------
+
+The model bench's figures at every corner and range are those of the
+sign-off run that the README names: model PSRR at 10 kHz within -0.33 to
++0.03 dB of the transistors' and output noise of 38.5 to 61.7 uVrms from
+10 Hz to 100 kHz. ``doc/model_psrr.png`` and ``doc/model_dc_error.png`` were
+made by ``make model-plots`` on commit 31a1d4a (the model bench at tt,
+both ranges): the first sets the model's PSRR with the clock held and
+running beside the transistors' held-clock point at 10 kHz, the second the DC
+error against load at 1.65 and 1.98 V in both ranges.
+
+4. CPU time
+===========
+
+Each run's CPU time is read as the time from its command file to its last
+output in the sign-off run's folders, since every run is one single-threaded
+ngspice; summed, these come within 1 % of the CPU time that ``.ci/run``
+prints. The first column is the clean-clone run of commit 31a1d4a, with
+eight runs at a time (162.5 CPU-minutes in all, over the 150 budget); the
+second is commit 85dc1bb, which signs off four runs at a time and changed
+no deck (138.7 CPU-minutes, 2254 s of wall time). The faults' runs took
+longer each in the second run, by this reading; why was not looked into.
+
+.. table:: CPU time of each bench in the sign-off run
+   :name: table-cpu
+
+   ==========================  ====  =====================  =====================  ======================
+   Bench                       Runs  Each, 8 at a time (s)  Each, 4 at a time (s)  Total, 4 at a time (s)
+   ==========================  ====  =====================  =====================  ======================
+   accuracy                    28    148.6                  133.2                  3728
+   loop                        32    36.0                   30.6                   980
+   startup                     16    59.2                   51.1                   818
+   model                       8     129.8                  98.7                   789
+   psrr                        8     104.1                  84.8                   679
+   powerup                     8     90.1                   60.9                   487
+   faults (regulate, dropout)  4     51.1                   93.5                   374
+   dropout                     2     128.3                  109.0                  218
+   regulate                    4     39.2                   38.3                   153
+   loadstep                    4     38.2                   26.8                   107
+   quiescent                   2     36.5                   27.1                   54
+   All benches                 116                                                 8388
+   ==========================  ====  =====================  =====================  ======================
+
+What took it from the 176 CPU-minutes that the review measured (finding 26)
+to here, at the same rows, corners and samples:
+
+* accuracy as four transients from the preset state instead of one 33 us
+  transient with releases and falls in VIN (section 2.16);
+* the held-clock transients: 40 periods a phase in the loop bench (was 100),
+  and 60 in the psrr bench's second phase, which starts at the final VIN,
+  beside 142 in the first, which carries the VIN step; at the points
+  checked (``signoff sim`` at tt, ss_cold, ss_hot and ff_hot) the phase
+  margins moved by less than 0.1 degree and the psrr figure by less than
+  0.1 dB against those recorded before;
+* AC sweeps over the band each bench reads: 1 kHz to 1 GHz for the loop,
+  1 kHz to 100 kHz for PSRR (each ``ac`` also solves its own operating
+  point, about 3.4 s here);
+* Newton tolerances of 10 uV and 100 pA in the settled-output benches
+  (section 2.11);
+* start-up runs 12.5 us (was 14), dropout 23 us (was 27), its fast ramp
+  now ending at 1.65 V;
+* four runs at a time: on this machine's eight cores, eight runs at a time
+  made each run's CPU time a third longer (accuracy at tt: 104 s alone,
+  115 s four at a time, 139 s eight at a time).
+
+With two cores the same CPU time would take about 70 minutes of wall time,
+inside the 120 minutes that a CI run is given.

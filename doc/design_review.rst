@@ -164,3 +164,115 @@ step and disable (no junction near forward bias); the systematic offset from
 the R_LS trim (0.46 to 1.33 mV in the block bench); and the phase margin at
 0.1 mA with Cc of 3.7 pF (76 degrees or more at ss_hot, tt and ss_cold). The
 n-well capacitance was estimated by hand (0.2 to 0.4 pF).
+
+3. Review of the first circuit
+==============================
+
+The first whole circuit, with every transistor row met on the schematic, was
+reviewed by reading its netlists and benches and by short runs of its own
+benches and of probe decks at single corners; a second review then read the
+plan for the repairs (findings 27 to 31). The table below keeps both under
+their numbers, with what was changed. The results of findings 1 to 17 above
+are those of the run they name; of those the repairs moved, the sign-off run
+below gives psrr 46.8 dB and phase margin 75.5 deg at the worst corner, and
+the model_psrr row, then pending, is met within -0.33 to +0.03 dB. Unless a
+result says otherwise it
+comes from the sign-off run of ``.ci/run`` named in the README's results
+table, on the schematic netlists, and a figure over corners gives the worst
+one.
+
+.. list-table:: Review of the first circuit and of the repair plan
+   :name: table-review-first
+   :header-rows: 1
+   :widths: 4 24 14 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 18
+     - Supply rejection with the pump running at ss_hot, 1.5 V range, 25 mA, 10 kHz: 37.8 dB against 47.4 dB from the held clock, which left VPUMP following VIN by 0.15 instead of about 2
+     - breaks the 40 dB limit in the running circuit while the row passed
+     - The psrr bench steps VIN by 30 mV with the clock running, reads VPUMP/VIN from the step and drives VPUMP at that ratio in the held AC. The amplifier's replica diode node carries a cancelling capacitor, R_LS is 21 % above R_REP, Cc is 4.6 pF and Rz 20 kOhm (attempts in ``doc/attempts/psrr_*``)
+     - psrr row at every corner and range; ``make psrr-transient`` beside it
+     - 46.8 dB at ss_hot in the 1.5 V range, 46.8 to 58.1 dB over the corners and ranges with the running pump's VPUMP/VIN of 1.94 to 2.10; with the clock running 45.6 to 57.4 dB, within 1.5 dB of the row at each corner and range (``make psrr-transient``, design notes 3.1). Under 24 mismatch samples at tt the least is 44.6 dB (design notes 3.6), a risk at ss_hot that has not been run
+   * - 19
+     - Pump's isolation junctions forward-biased: the p-well (VIN) to deep n-well (then VPUMP) at 1.05 V while disabled at ss_cold, and the output PMOS drains 0.7 V into their well at start-up
+     - latch-up risk
+     - Deep n-well on VIN; p-well on a selector of the lower plate with a native pull-down while ENB is high; n-well on a selector of the higher plate and VPUMP; the kit's ps2dn diode in the netlist, pw2dn by its capacitance (design notes 2.7)
+     - startup, powerup and stopped-clock benches print each junction's largest forward bias; rows junction_startup and junction_powerup
+     - Open, in the pending list: 0.527 V at ff_hot on start-up and 0.417 V at ss_cold on power-up, p-well or n-well lagging a plate for about a nanosecond on the pump's first cycles; 0.26 to 0.40 V at the other corners; p-well to deep n-well 0.02 V at most. Four recorded attempts (design notes 2.12)
+   * - 20
+     - Power-up with EN high overshoots by 18 to 23 %: the soft start ends before VPUMP can run the amplifier
+     - breaks the start-up overshoot limit in the commonest power-up
+     - Pump-ready detector (finding 31) holds the whole disable and restarts the soft start
+     - powerup bench, rows powerup_settle and powerup_overshoot at every corner and range; ``make powerup-offset``
+     - Settling 1.3 to 5.4 us after the ramp's end, overshoot 0.02 % or less at every corner and range; with the amplifier's offset forced to plus and minus 5 mV (3.5 sigma), settling within 0.04 us of that and overshoot under 0.03 % (``make powerup-offset``, design notes 3.5)
+   * - 21
+     - The start-up rows judged against the waveform's own final level, so the divider_taps_swapped fault passed them
+     - a bench that passes for the wrong reason
+     - The startup bench fails when its final level is more than 2.5 % from nominal and prints that level
+     - measurement tests; startup at tt in the 1.5 V range with the divider_taps_swapped patch applied to a copy (signoff sim, schematic)
+     - With the patch the start-up ends at 1.1963 V and the bench exits with that error, so no start-up row passes
+   * - 22
+     - The clock generator drove complementary phases, not the non-overlapping ones that the specification names, and its bottom-plate drivers conducted through
+     - specification's block not as named
+     - Each bottom-plate driver's PMOS and NMOS get their own gates, made from one edge through a NAND and a NOR of an early and a late copy of the phase, so that no driver conducts through while the plates still cross together
+     - clock_gen bench at every corner (``make blocks``)
+     - Gate dead time 0.62 to 1.42 ns over the corners; driver through current 10.5 nA mean at ff_hot, where the gates' thresholds overlap by 0.1 ns, and 2 nA or less elsewhere; the plates cross within 0.65 ns of each other; own VIN current 81.5 to 103.5 uA (``make blocks``, design notes 1.1)
+   * - 23
+     - No-load input current 293.9 uA at 1.98 V, tt, 1.5 V range, 6 uA under the limit, before the new circuits
+     - risk to the quiescent limit
+     - Limit of 300 uA held at 1.98 V as well (finding 29)
+     - quiescent row at 1.8 V; ``make quiescent-line`` at 1.65, 1.8 and 1.98 V
+     - 273.9 uA at 1.80 V (row); 290.9 uA at 1.98 V and 260.4 uA at 1.65 V in the 1.5 V range (``make quiescent-line``, design notes 3.3)
+   * - 24
+     - No-load phase margin 44.3 deg at ff_hot, 1.2 V range
+     - risk; no row
+     - Cc and Rz tuned again with the PSRR repair (finding 27)
+     - ``make loop-noload``
+     - 48.4 deg or more at every corner and range, the least at ff_hot in the 1.2 V range (``make loop-noload``, design notes 3.2)
+   * - 25
+     - The held operating-point check covered VPUMP and the plates only
+     - a check narrower than its method
+     - Every nodeset node (14 of them, the detector's included) is compared between the held transient and the operating point, within 20 mV; the plates are pinned at their transient values by 1 GH holds so that Newton cannot land on the latch's midpoint
+     - psrr and loop benches; measurement tests
+     - Every psrr and loop run of the sign-off run passed the check
+   * - 26
+     - CI took about 176 CPU-minutes, 70 % of it in the accuracy and loop benches
+     - risk to landing on 2 cores
+     - ``.ci/run`` prints its CPU time; decks shortened (finding 30)
+     - ``.ci/run`` output; CPU table in the design notes
+     - 138.7 CPU-minutes and 2254 s of wall time for the whole ``.ci/run`` on a clean clone, four runs at a time (design notes 4); 162.5 with eight at a time, before that change
+   * - 27
+     - A cancelling capacitor the size of C_LS on the mirror's diode node costs 11 to 15 deg at crossover
+     - breaks the no-load target
+     - The cancelling capacitor went on the replica's diode node (REPP to REPN), not the mirror's; Cc and Rz tuned again
+     - phase_margin and startup rows; ``make loop-noload``
+     - Phase margin 75.5 deg or more from 0.1 to 50 mA; no load 48.4 deg or more; no-load start-up settles in 3.9 to 6.4 us
+   * - 28
+     - With EN high and the pump not yet running, the reservoir's and the amplifier's current flows through the output PMOS drain-to-well and p-well to deep n-well junctions
+     - latch-up risk in the commonest power-up
+     - Native VIN-to-VPUMP follower on ENB, on while the pump is not ready; the n-well on the higher of the plates and VPUMP
+     - power-up and stopped-clock runs print every junction's forward bias
+     - See finding 19; with the clock stopped the largest forward bias is 0.06 V at most after the stop, at every corner and range; the detector disables the amplifier 1.4 to 2.1 us after the stop (``make stopped-clock``, design notes 3.4)
+   * - 29
+     - Break-before-make saves no current at tt; the 270 uA target at 1.98 V had no source of savings
+     - target unreachable as set
+     - Clock generator budgeted at about 90 uA; the 1.98 V figure held to the 300 uA limit
+     - quiescent row; ``make quiescent-line``
+     - See findings 22 and 23
+   * - 30
+     - CI: power-up rows, the model bench and a running 10 kHz period in each psrr run would bring it to 203 to 248 CPU-minutes
+     - risk that CI cannot land
+     - VPUMP/VIN from a two-level DC step of VIN; accuracy as four transients from the preset state; held-clock transients of 40 and 60 periods; AC sweeps only over the band read; Newton tolerances of 10 uV and 100 pA in the settled-figure benches
+     - ``.ci/run`` CPU time; the design notes' table
+     - See finding 26
+   * - 31
+     - A detector referred to a threshold trips inside the window left below the pump's 2.97 V at ss_cold, and holding only the soft start leaves the loop fighting the pull-down
+     - risk of no start at ss_cold
+     - VREF-referred detector with hysteresis (release 2.71 to 2.74 V, trip 2.53 to 2.55 V over the corners at 0.01 V/us) that drives the whole disable (ENH, ENB); its nodes set by nodeset and checked in the held operating point
+     - pump_ready bench (``make blocks``); powerup bench; ``make powerup-offset`` with the amplifier's offset forced to plus and minus 5 mV
+     - Power-up rows met at every corner and range; the offset-forced runs settle within 0.04 us of the unforced ones; the held operating-point check passed in every psrr and loop run

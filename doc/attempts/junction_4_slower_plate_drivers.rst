@@ -18,6 +18,7 @@ same selectors 0.526 V (ss_cold power-up, substrate to plate); half width
 with 8 um plate switches 0.591 V; two thirds with 2 and 5 um 0.524 V; the
 selectors alone 0.538 V. The worst case moves between the p-well at ff_hot
 and a plate under ground at ss_cold with each change, and none reached
-0.4 V at all three; slower plates would also cost pump output at ss_cold,
-where the edges are already 5 ns. The circuit stays as it was, and both rows
-stay open with their figures in the pending list.
+0.4 V at all three. Slower plates were not run through the pump's output and
+PSRR rows, and at ss_cold the plate edges are already 4.5 ns. The circuit
+stays as it was, and both rows stay open with their figures in the pending
+list.
