@@ -68,6 +68,7 @@ foreach high 1 0
   * phase a rests with the clock high, phase b low
   if $high = 1
     set phase = a
+    set t_phase = "$&t_read"
     alterparam clock_rest = $&vlogic_level
     alterparam clock_other = 0
   else
@@ -76,15 +77,12 @@ foreach high 1 0
     alterparam clock_other = $&vlogic_level
     alterparam clock_cycles = $&cycles_b
     alterparam vin_step = 0
+    set t_phase = "$&t_read_b"
   end
   alterparam hold_r = 1e9
   alterparam drive_c = 1f
   reset
-  if $high = 1
-    tran 1n $&t_read 0 10n
-  else
-    tran 1n $&t_read_b 0 10n
-  end
+  tran 1n $t_phase 0 10n
 
   * state at the stop edge
   let last = length(time) - 1

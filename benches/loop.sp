@@ -5,7 +5,9 @@
 .param preset_vin={vdd}
 
 *--- sources
-.param clock_rest=0 clock_other={vlogic} clock_cycles=40 phase_b_cycles=40 sense_ac=1
+.param clock_rest=0 clock_other={vlogic} clock_cycles=40 sense_ac=1
+* no VIN step: both phases run the same periods
+.param phase_b_cycles={clock_cycles}
 .param t_load=0.2u vin_step=0 t_step=0
 * the crossing near 1 MHz, and the phase to -180 degrees above it
 .param ac_start=1k ac_stop=1g

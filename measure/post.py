@@ -106,11 +106,16 @@ def final_level(time, vout, stop, span, high):
     return final
 
 
+def junction_table(folder, name):
+    """VOUT and every well junction's node from a deck's data file."""
+    return read_table(os.path.join(folder, name),
+                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+
+
 def startup(folder):
     values = read_values(os.path.join(folder, "startup.txt"))
     enable, stop, span, high = need(values, "enable", "stop", "span", "high_range")
-    wave = read_table(os.path.join(folder, "startup.dat"),
-                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+    wave = junction_table(folder, "startup.dat")
     time, vout = wave["time"], wave["v(vout)"]
     final = final_level(time, vout, stop, span, high)
     before = time < enable
@@ -123,8 +128,7 @@ def startup(folder):
 def powerup(folder):
     values = read_values(os.path.join(folder, "powerup.txt"))
     ramp_end, stop, span, high = need(values, "ramp_end", "stop", "span", "high_range")
-    wave = read_table(os.path.join(folder, "powerup.dat"),
-                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+    wave = junction_table(folder, "powerup.dat")
     time, vout = wave["time"], wave["v(vout)"]
     final = final_level(time, vout, stop, span, high)
     # the output may rise before the ramp ends, so the peak is taken from
@@ -137,8 +141,7 @@ def powerup(folder):
 def stopped_clock(folder):
     values = read_values(os.path.join(folder, "stopped_clock.txt"))
     (clock_stop,) = need(values, "clock_stop")
-    wave = read_table(os.path.join(folder, "stopped_clock.dat"),
-                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+    wave = junction_table(folder, "stopped_clock.dat")
     # the junctions from the clock's stop on: the run starts from a preset
     # operating point, a state that no chip passes through, whose first
     # cycles start-up and power-up cover from a real start
