@@ -674,6 +674,9 @@ eight runs at a time (162.5 CPU-minutes in all, over the 150 budget); the
 second is commit 85dc1bb, which signs off four runs at a time and changed
 no deck (138.7 CPU-minutes, 2254 s of wall time). The faults' runs took
 longer each in the second run, by this reading; why was not looked into.
+A third clean-clone run, of commit 704349f (the same decks and figures,
+with the junction benches' data read through one helper and the held
+phases' stop times set in one place), took 132.2 CPU-minutes and 2144 s.
 
 .. table:: CPU time of each bench in the sign-off run
    :name: table-cpu

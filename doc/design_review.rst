@@ -245,7 +245,7 @@ one.
      - risk to landing on 2 cores
      - ``.ci/run`` prints its CPU time; decks shortened (finding 30)
      - ``.ci/run`` output; CPU table in the design notes
-     - 138.7 CPU-minutes and 2254 s of wall time for the whole ``.ci/run`` on a clean clone, four runs at a time (design notes 4); 162.5 with eight at a time, before that change
+     - 132.2 CPU-minutes and 2144 s of wall time for the whole ``.ci/run`` on a clean clone of 704349f, four runs at a time, and 138.7 for 85dc1bb (design notes 4); 162.5 with eight at a time, before that change
    * - 27
      - A cancelling capacitor the size of C_LS on the mirror's diode node costs 11 to 15 deg at crossover
      - breaks the no-load target

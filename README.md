@@ -57,7 +57,7 @@ The IP's pins are listed below.
 
 The table below gives the specification's rows, and the project's own rows
 for power-up and the pump's well junctions, as measured by the sign-off run of
-`.ci/run` on a clean clone of commit 85dc1bb (`make check`), from ngspice on
+`.ci/run` on a clean clone of commit 704349f (`make check`), from ngspice on
 the schematic netlists (junction areas and estimated wire loads, no extracted
 layout). Each figure is the worst over the corners that its row names: tt
 (1.80 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 125 C) and ff_hot
@@ -95,7 +95,7 @@ two junction rows are open, with four recorded attempts
 (`doc/attempts/junction_*`): on the pump's first enabled cycles at 125 C, and
 on the first plate edges of a VIN ramp at ss_cold, a plate moves faster than
 its well selector for about a nanosecond (design notes, section 2.12). The
-run's CPU time was 138.7 CPU-minutes (2254 s of wall time on eight cores,
+run's CPU time was 132.2 CPU-minutes (2144 s of wall time on eight cores,
 four runs at a time).
 
 With the clock running, `make psrr-transient` gives 45.6 to 57.4 dB at
