@@ -39,6 +39,18 @@ signoff:
 	exit $$status
 
 #----------------------------------------------------------------------
+# Layout, drawn by Magic in batch
+#----------------------------------------------------------------------
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/feedback_divider.mag
+
+build/layout/feedback_divider.mag: layout/feedback_divider.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/feedback_divider.tcl </dev/null
+
+#----------------------------------------------------------------------
 # Block benches, recorded in the design notes
 #----------------------------------------------------------------------
 blocks:

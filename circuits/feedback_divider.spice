@@ -34,9 +34,4 @@ xp12  tap5   SELH   FB     tap5   sky130_fd_pr__pfet_g5v0d10v5  w=10  l=0.5  ad=
 xn15  tap4   SELH   FB     GND    sky130_fd_pr__nfet_g5v0d10v5  w=10  l=0.5  ad=2.9  as=2.9  pd=20.58  ps=20.58
 xp15  tap4   SELHB  FB     tap4   sky130_fd_pr__pfet_g5v0d10v5  w=10  l=0.5  ad=2.9  as=2.9  pd=20.58  ps=20.58
 
-* wire estimate
-cwfb  FB     GND  20f
-cwt4  tap4   GND  5f
-cwt5  tap5   GND  5f
-
 .ends feedback_divider
