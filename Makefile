@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 .PHONY: typical check test signoff blocks crossings psrr-transient loadsteps \
         loop-noload quiescent-line stopped-clock powerup-offset mismatch \
-        model-plots clean
+        model-plots layout clean
 
 #----------------------------------------------------------------------
 # Whole regulator at the typical corner
@@ -80,6 +80,18 @@ powerup-offset:
 mismatch:
 	$(SIM) loop --corner tt --at high_range=0,1 --at load_ma=0.1 --samples 24 --out build/mismatch_loop
 	$(SIM) psrr --corner tt --at high_range=0,1 --samples 24 --out build/mismatch_psrr
+
+#----------------------------------------------------------------------
+# Layout, built into build/layout
+#----------------------------------------------------------------------
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/error_amp.mag
+
+build/layout/error_amp.mag: layout/error_amp.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/error_amp.tcl > build/layout/error_amp.log 2>&1 || (tail -20 build/layout/error_amp.log; exit 1)
+	@grep "DRC rule kinds" build/layout/error_amp.log
 
 #----------------------------------------------------------------------
 # Model plots, generated into doc/

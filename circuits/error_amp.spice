@@ -19,9 +19,14 @@ xmpb0   PBIAS  PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=4   n
 *---------------------------------------------------------------------
 * Soft start
 *---------------------------------------------------------------------
-* 146 kOhm plus the outside 10 kOhm into 6.7 pF, about 1.05 us
+* 146 kOhm plus the outside 10 kOhm into 6.7 pF, about 1.05 us. MIM units
+* are at most 30 um a side, so every capacitor is four units whose area
+* and edge together give the capacitance of the single plate drawn before.
 xrss1   INP    REFSS  GND   sky130_fd_pr__res_high_po_0p35  l=146
-xcss    REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=57  l=57
+xcss1   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
+xcss2   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
+xcss3   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
+xcss4   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
 xmnss   REFSS  ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *---------------------------------------------------------------------
@@ -55,7 +60,10 @@ xrrep4  REP3   REPN   GND   sky130_fd_pr__res_high_po_0p35  l=142
 * keeps following VPUMP in phase at 10 kHz and V1 need not move. It sits
 * on REPP: across the switch's far side it made the held-clock transient
 * stall at ss_cold.
-xcrep   REPP   REPN         sky130_fd_pr__cap_mim_m3_1      w=45  l=45
+xcrep1  REPP   REPN         sky130_fd_pr__cap_mim_m3_1      w=22.4  l=22.4
+xcrep2  REPP   REPN         sky130_fd_pr__cap_mim_m3_1      w=22.4  l=22.4
+xcrep3  REPP   REPN         sky130_fd_pr__cap_mim_m3_1      w=22.4  l=22.4
+xcrep4  REPP   REPN         sky130_fd_pr__cap_mim_m3_1      w=22.4  l=22.4
 xmnrep  REPN   REPN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=6   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 *---------------------------------------------------------------------
@@ -83,7 +91,10 @@ xrls4   LS3    LS4    GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrls5   LS4    V1     GND   sky130_fd_pr__res_high_po_0p35  l=121
 * C_LS is several times the Miller-loaded G2 node, so G2 follows V1
 * without a dip, and the R_LS C_LS corner sits near 0.1 MHz.
-xcls    G2     V1           sky130_fd_pr__cap_mim_m3_1      w=36  l=36
+xcls1   G2     V1           sky130_fd_pr__cap_mim_m3_1      w=17.91  l=17.91
+xcls2   G2     V1           sky130_fd_pr__cap_mim_m3_1      w=17.91  l=17.91
+xcls3   G2     V1           sky130_fd_pr__cap_mim_m3_1      w=17.91  l=17.91
+xcls4   G2     V1           sky130_fd_pr__cap_mim_m3_1      w=17.91  l=17.91
 
 *---------------------------------------------------------------------
 * Second stage
@@ -99,7 +110,10 @@ xmn3    OUT    IBIAS  GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=90   l=2   n
 * no load, ff_hot, where the output pole falls below the crossing once
 * the shift tracks VPUMP whole. A larger Rz buys more there but leaves
 * under 10 dB of gain margin at ss_cold, 10 to 50 mA.
-xcc     OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=47  l=47
+xcc1    OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=23.4  l=23.4
+xcc2    OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=23.4  l=23.4
+xcc3    OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=23.4  l=23.4
+xcc4    OUT    CZ           sky130_fd_pr__cap_mim_m3_1      w=23.4  l=23.4
 xrz     CZ     V1     GND   sky130_fd_pr__res_high_po_0p69  l=41
 
 *---------------------------------------------------------------------
@@ -114,14 +128,5 @@ xmnoff3 V1     ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  
 
 * gate pull-down
 xmnoff4 OUT    ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-
-* n-well estimate: the pair's wells on the tail, about 1,800 um2
-cwtail  TAIL   GND    0.3p
-* wire estimate
-cwv1    V1     GND    20f
-* wire estimate
-cwg2    G2     GND    20f
-* wire estimate
-cwout   OUT    GND    50f
 
 .ends error_amp
