@@ -8,20 +8,21 @@ BENCHES := regulate accuracy dropout psrr loop startup powerup quiescent loadste
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON  ?= python3
 
-.PHONY: typical check test signoff blocks crossings psrr-transient loadsteps \
+.PHONY: typical check test signoff blocks crossings psrr-transient loadsteps ripple psrr-curve \
         loop-noload quiescent-line stopped-clock powerup-offset mismatch \
-        model-plots layout clean
+        model-plots datasheet datasheet-check layout layout-plots clean
 
 #----------------------------------------------------------------------
 # Whole regulator at the typical corner
 #----------------------------------------------------------------------
-typical:
-	$(SIM) $(BENCHES) --corner tt --samples 0
+typical: layout
+	$(SIM) $(BENCHES) --corner tt --samples 0 --out build/typical
+	@cat build/typical/spec/table.md
 
 #----------------------------------------------------------------------
 # Tests and sign-off
 #----------------------------------------------------------------------
-check: test signoff
+check: test signoff datasheet-check
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,24 +32,58 @@ test:
 # alone, 115 s four at a time, 139 s eight at a time).
 SIGNOFF_JOBS ?= 4
 
-signoff:
-	@start=$$(date +%s); \
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
+# the whole regulator, then each drawn block alone
+SIGNOFF_CONFIGS := $(CONFIG) signoff/error_amp.toml signoff/feedback_divider.toml
+
+signoff: layout
+	@start=$$(date +%s); status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	echo "--- signoff run took $$(( $$(date +%s) - start )) s"; \
+	echo "--- signoff runs took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
+# The datasheet, its plots and the README's results table are generated
+# from the sign-off run; the check fails when a committed figure moved.
+datasheet:
+	$(PYTHON) -m measure.datasheet
+
+datasheet-check:
+	$(PYTHON) -m measure.datasheet --check
+
 #----------------------------------------------------------------------
-# Layout, drawn by Magic in batch
+# Layout, drawn by Magic in batch into build/layout
 #----------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := error_amp feedback_divider
 
-.PHONY: layout
-layout: build/layout/feedback_divider.mag
+layout: $(DRAWN:%=build/layout/%.mag) build/layout/error_amp.merged.spice
 
-build/layout/feedback_divider.mag: layout/feedback_divider.tcl
-	mkdir -p build/layout
-	$(MAGIC) layout/feedback_divider.tcl </dev/null
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 </dev/null || (tail -20 build/layout/$*.log; exit 1)
+	@test -f $@ || (tail -20 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1)
+	@grep -i "drc" build/layout/$*.log | tail -n 1
+
+# Magic gives each finger of a transistor its own instance, which more
+# than doubled the regulator's simulation time; the merged netlist has one
+# instance a device and every parasitic capacitor.
+build/layout/error_amp.merged.spice: build/layout/error_amp.mag layout/merge_fingers.py
+	signoff extract -D own_netlist= --out build/layout/extract signoff/error_amp.toml error_amp \
+	    > build/layout/error_amp.extract.log 2>&1 || (tail -5 build/layout/error_amp.extract.log; exit 1)
+	$(PYTHON) layout/merge_fingers.py build/extracted/error_amp.spice $@
+
+# Pictures in doc/ from the GDS that signoff extract writes; KLayout's
+# Python module comes with the system's python3.
+KLAYOUT_PYTHON ?= /usr/bin/python3
+
+layout-plots: layout
+	signoff extract --out build/layout/extract signoff/feedback_divider.toml feedback_divider
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) layout/render.py build/extracted/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 #----------------------------------------------------------------------
 # Block benches, recorded in the design notes
@@ -73,7 +108,23 @@ psrr-transient:
 	$(SIM) psrr_transient --corner $(CORNERS) --at high_range=0,1 --out build/psrr_transient
 
 loadsteps:
-	$(SIM) loadstep --corner $(CORNERS) --out build/loadsteps
+	$(SIM) loadstep --corner $(CORNERS) --at high_range=0,1 --out build/loadsteps
+	$(PYTHON) -m measure.records loadsteps
+
+# 40 clock periods at 50 mA
+ripple:
+	$(SIM) ripple --corner $(CORNERS) --at high_range=0,1 --out build/ripple
+	$(PYTHON) -m measure.records ripple
+
+# Held-clock curves with the model beside them, and running-clock points.
+# A 1 kHz running point needs 1 ms of the running pump, about 4 CPU-hours
+# a run, and is not taken.
+psrr-curve:
+	$(SIM) psrr_curve --corner $(CORNERS) --at high_range=0,1 --out build/psrr_curve
+	$(SIM) model --corner $(CORNERS) --at high_range=0,1 --out build/psrr_curve_model
+	$(SIM) psrr_transient --corner tt,ss_hot --at high_range=0,1 --at tone=10k,100k \
+	    --out build/psrr_running
+	$(PYTHON) -m measure.records psrr-curve
 
 loop-noload:
 	$(SIM) loop --corner $(CORNERS) --at load_ma=0 --at high_range=0,1 --out build/loop_noload
@@ -92,18 +143,6 @@ powerup-offset:
 mismatch:
 	$(SIM) loop --corner tt --at high_range=0,1 --at load_ma=0.1 --samples 24 --out build/mismatch_loop
 	$(SIM) psrr --corner tt --at high_range=0,1 --samples 24 --out build/mismatch_psrr
-
-#----------------------------------------------------------------------
-# Layout, built into build/layout
-#----------------------------------------------------------------------
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-layout: build/layout/error_amp.mag
-
-build/layout/error_amp.mag: layout/error_amp.tcl
-	@mkdir -p build/layout
-	$(MAGIC) layout/error_amp.tcl > build/layout/error_amp.log 2>&1 || (tail -20 build/layout/error_amp.log; exit 1)
-	@grep "DRC rule kinds" build/layout/error_amp.log
 
 #----------------------------------------------------------------------
 # Model plots, generated into doc/

@@ -8,3 +8,11 @@
 * finds the regulator in regulation, and only the bench's own load and
 * supply steps remain.
 .ic v(vpump)={2*preset_vin - 0.3} v(xdut.xamp.refss)=0.6
+
+* The pump-ready detector is bistable, and an operating point that fails
+* Newton and gmin stepping falls back to a transient one in the disabled
+* state (two of 24 mismatch samples of the extracted amplifier at tt). The
+* nodesets place READY high. The held-clock benches set these nodes again
+* after this file, and ngspice keeps the later value.
+.nodeset v(xdut.ready)={2*preset_vin - 0.3} v(xdut.xready.stage2)={2*preset_vin - 0.3}
+.nodeset v(xdut.xready.ready_bar)=0

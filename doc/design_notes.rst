@@ -8,8 +8,10 @@ dill-boost design notes
 The regulator is built as transistor blocks on the SKY130 kit. Every device on
 VIN or above is a 5 V device, the pass device is the native nfet_05v0_nvt,
 capacitors are cap_mim_m3_1 and resistors res_high_po. Each MOS carries
-junction areas, and routing is represented by capacitors marked as wire
-estimates. The figures in this section come from the block benches in
+junction areas. The error amplifier and the feedback divider are drawn and
+simulated from their extracted layout (section 4); in the other blocks
+routing is represented by capacitors marked as wire estimates. The figures in
+this section come from the block benches in
 ``benches/blocks``, run by ``make blocks`` on the schematics of commit
 31a1d4a; the whole-regulator figures are in section 3 and in the README's
 results table.
@@ -432,6 +434,21 @@ from pass to fail. The fault is now a quarter of the width (4,000 um), which
 still regulates at 1.80 V and gives 276 mV of dropout at ss_hot against the
 150 mV limit.
 
+2.18 An operating point in the disabled state
+---------------------------------------------
+
+The first sign-off run with the extracted amplifier failed two of the 24
+accuracy mismatch samples at tt (15 and 20): in the 1.5 V range at 1.65 V in,
+the output started at 0.13 V and rose through a start-up, so the unloaded
+segment had not settled by 4 us (1.28 V, then 1.36 V). Newton, gmin and
+source stepping had all failed on that operating point, ngspice fell back to
+a transient operating point, and the bistable pump-ready detector came out
+with READY low, VPUMP at 1.38 V and the amplifier disabled. The preset file
+now also sets nodesets that place READY high; on sample 15 the operating
+point then converges by gmin stepping to the regulated state (VOUT 1.494 V,
+VPUMP 3.00 V). The held-clock benches set the same nodes after the preset
+file, and ngspice keeps the later nodeset, so they are unchanged.
+
 3. Whole-regulator records
 ==========================
 
@@ -637,21 +654,54 @@ the junction rows already hold open; no further crossing case is added.
 3.8 Load steps
 --------------
 
-``make loadsteps`` runs the 10 to 50 mA step with 1 us edges in the 1.5 V
-range at the four corners.
+``make loadsteps`` runs the 10 to 50 mA step with 1 us edges at the four
+corners in both ranges, with the extracted amplifier and divider, on the
+working tree that followed commit COMMIT (the circuits of the final sign-off
+run, before the detector's nodesets of section 2.18, which change no
+converged operating point).
 
 .. table:: Load step undershoot (mV)
    :name: table-loadsteps
 
-   ====  =======  ======  ======
-   tt    ss_cold  ss_hot  ff_hot
-   ====  =======  ======  ======
-   15.9  13.8     27.5    19.6
-   ====  =======  ======  ======
+   ===========  ====  =======  ======  ======
+   Range        tt    ss_cold  ss_hot  ff_hot
+   ===========  ====  =======  ======  ======
+   1.2 V range  14.3  11.8     21.5    18.0
+   1.5 V range  16.8  14.4     28.9    20.4
+   ===========  ====  =======  ======  ======
 
-The stretch row's limit is 150 mV; the sign-off run gives the same figures.
+The stretch row (1.5 V range) has a limit of 150 mV. On the schematics the
+1.5 V range gave 15.9, 13.8, 27.5 and 19.6 mV.
 
-3.9 The model
+3.9 Output ripple
+-----------------
+
+``make ripple`` runs the regulator at 50 mA with the clock running and reads
+40 clock periods from 6 us on: the output's peak to peak and its components
+at the clock frequency and at twice it, where the doubler's two phases each
+deliver a charge packet. Same netlists and run as section 3.8.
+
+.. table:: Output ripple at 50 mA
+   :name: table-ripple
+
+   ===========  ========  =================  ===========  ===========
+   Range        Corner    Peak to peak (mV)  20 MHz (uV)  40 MHz (uV)
+   ===========  ========  =================  ===========  ===========
+   1.2 V range  tt        0.88               20           418
+   1.2 V range  ss_cold   0.74               28           342
+   1.2 V range  ss_hot    0.53               17           241
+   1.2 V range  ff_hot    0.96               4            446
+   1.5 V range  tt        0.88               20           414
+   1.5 V range  ss_cold   0.57               18           246
+   1.5 V range  ss_hot    0.39               5            106
+   1.5 V range  ff_hot    0.98               4            449
+   ===========  ========  =================  ===========  ===========
+
+The second harmonic carries the ripple: the two phases transfer nearly
+equal charge, so the clock's own tone stays below 30 uV. The ripple is
+under 1 mV peak to peak, 0.08 % of the output, everywhere.
+
+3.10 The model
 -------------
 
 The model bench's figures at every corner and range are those of the
@@ -663,7 +713,99 @@ both ranges): the first sets the model's PSRR with the clock held and
 running beside the transistors' held-clock point at 10 kHz, the second the DC
 error against load at 1.65 and 1.98 V in both ranges.
 
-4. CPU time
+4. Layout and extraction
+========================
+
+4.1 Drawn blocks
+----------------
+
+The error amplifier with its compensation and the feedback divider are
+drawn by ``layout/error_amp.tcl`` and ``layout/feedback_divider.tcl``, which
+Magic runs in batch (``make layout``) to place the kit's devices through its
+sky130 device generators and wire them. The generators draw every device at
+the origin whatever the box, so each device is drawn into a cell of its own,
+placed with ``getcell`` and flattened before the wiring.
+
+In the amplifier the input pair is a row of A B B A halves (four 25/2 um
+fingers each) with a dummy finger at each end, its wells on TAIL and a TAIL
+n-tap guard ring around the row. Magic's latch-up rule (P diffusion within
+15 um of an N tap) fails on the 25 um fingers with the ring alone, so n-taps
+also sit in every gap of the row. The mirror is D A B B A D, the replica and
+level-shift NMOS are D lh rep ls ls rep lh D, and the level-shift PMOS D lh ls
+ls lh D. R_LS and R_REP are interleaved strips of res_high_po 0.35 um with a
+dummy strip at each end, Rz is res_high_po 0.69 um, and each MIM capacitor is
+four units of at most 30 um a side (the schematic lists the four units, sized
+so that plate and edge give the capacitance of the single plate that it had
+before). Every port is labelled on metal 3, and V1, G2, TAIL and REFSS are
+labelled as well, since the whole-regulator benches probe them.
+
+In the divider the ten string units and a dummy at each end are one
+generator array of res_high_po 5.73 x 65 um, so pitch and orientation are
+equal; the dummies have both ends on GND, which LVS drops as shorted. Units
+are joined alternately at the top and bottom in metal 1, each tap comes out
+on a metal 2 stub, and tap5 and tap4 run in metal 3 to the four tap
+switches, which sit in a row beside the string with each PMOS's ring tied
+to its own tap.
+
+.. table:: Drawn blocks (``signoff run`` of each block's configuration)
+   :name: table-layout
+
+   ================  ===========  ===========  =============  ===============
+   Block             Area (um2)   Wiring (fF)  LVS            Magic and KLayout DRC
+   ================  ===========  ===========  =============  ===============
+   error_amp         39,366       2,079        54 devices     0 errors
+   feedback_divider  7,568        87           14 devices     0 errors
+   ================  ===========  ===========  =============  ===============
+
+Together they take 0.047 mm2, about five times the plan's 0.01 mm2. The
+amplifier is 262 x 150 um: R_LS, R_REP and the soft-start resistor are
+unfolded strips up to 146 um long, and the four MIM capacitors (8,800 um2)
+sit beside the transistors instead of over them. Folding the strips and
+placing the capacitors over the transistor rows is the way to the plan's
+figure; area is reported and gates no row.
+
+4.2 Extracted netlists in the loop
+----------------------------------
+
+Both blocks carry their layout key in ``signoff/dill_boost.toml``, so every
+whole-regulator row, the mismatch rows and the model bench simulate their
+extracted netlists, and each has its own configuration of kind analog
+(``signoff/error_amp.toml``, ``signoff/feedback_divider.toml``) with the
+locked row on the block alone. Their wire-estimate capacitors left the
+schematics. The other blocks are still simulated from their schematics.
+
+Magic gives each finger of a transistor its own instance: the amplifier's
+26 transistors and their dummies came out as 98, and the runs took about twice
+their CPU time (``make typical``: 47.7 CPU-minutes against 25.7 on the
+schematics). ``layout/merge_fingers.py`` writes Magic's netlist back with
+one instance a device (fingers of the same gate, body, size and pair of
+diffusion nets as one instance with nf, widths and junctions summed, every
+parasitic capacitor kept, shorted dummies left out), and the configurations
+name that file as the amplifier's extracted netlist, which signoff matches
+against the schematic again. The regulate bench at tt gives -0.3530 % from
+the merged netlist, the same as from Magic's, and -0.3233 % on the
+schematics; it took 42 s of CPU alone on the merged netlist, and 105 s on
+Magic's within ``make typical``, eight runs at a time.
+
+The amplifier's bench (``benches/blocks/error_amp_loop.sp``) drives the
+kit's nfet_05v0_nvt at the pass device's sizes instead of the pass_device
+cell, because a cell in a bench that has no layout holds the row to the
+schematic. Its loop phase margin is the worst of 0.1, 25 and 50 mA in both
+ranges.
+
+4.3 Planted layout faults
+-------------------------
+
+Two planted faults patch a layout script in a copy and remake the layout
+there. ``tests/faults/pair_drain_crossed.patch`` draws the drains of the
+right-hand half of the REFSS input device onto MIR, a wire of the pair's
+centroid crossed to the wrong net, and is caught by LVS in
+``signoff/error_amp.toml``. ``tests/faults/divider_taps_swapped.patch``
+swaps the range taps in the divider's schematic and layout alike, so that
+LVS still matches, and is caught by the function row of the whole regulator
+on the extracted divider.
+
+5. CPU time
 ===========
 
 Each run's CPU time is read as the time from its command file to its last

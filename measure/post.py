@@ -166,11 +166,28 @@ def quiescent(folder):
 
 def loadstep(folder):
     values = read_values(os.path.join(folder, "loadstep.txt"))
-    step, stop, span = need(values, "step", "stop", "span")
+    step, stop, span, high = need(values, "step", "stop", "span", "high")
     wave = read_table(os.path.join(folder, "loadstep.dat"), ["time", "v(vout)"])
     time, vout = wave["time"], wave["v(vout)"]
-    before = settled_mean(time, vout, step, span, SETTLED_SHARE * 1.5)
+    before = settled_mean(time, vout, step, span, SETTLED_SHARE * nominal(int(high)))
     figure("undershoot_mv", 1e3 * undershoot(time, vout, step, stop, before))
+
+
+def ripple(folder):
+    values = read_values(os.path.join(folder, "ripple.txt"))
+    start, stop = need(values, "start", "stop")
+    wave = read_table(os.path.join(folder, "ripple.dat"), ["time", "v(vout)"])
+    time, vout = wave["time"], wave["v(vout)"]
+    periods = int(round((stop - start) / CLOCK_PERIOD))
+    if periods < 1:
+        raise MeasureError(f"window of {stop - start:.3g} s holds no clock period")
+    window = (time >= start) & (time <= start + periods * CLOCK_PERIOD)
+    figure("ripple_pp_mv", 1e3 * (vout[window].max() - vout[window].min()))
+    # the clock's tone and its second harmonic, the doubler's own
+    for harmonic in (1, 2):
+        frequency = harmonic / CLOCK_PERIOD
+        amplitude = tone_amplitude(time, vout, frequency, start, harmonic * periods)
+        figure(f"ripple_{round(frequency / 1e6)}mhz_uv", 1e6 * amplitude)
 
 
 # nodes that every held-clock bench sets by .nodeset and must check
@@ -234,6 +251,26 @@ def psrr(folder):
     figure("psrr_10k_db", min(results))
 
 
+def psrr_curve(folder):
+    """Held-clock rejection of each phase over the deck's whole sweep,
+    written to psrr_curve.csv beside the run's data."""
+    figure("pump_gain", pump_gain(folder))
+    phases = held_phases(folder)
+    frequency = phases["a"][0]
+    columns, results = [frequency], []
+    for phase, (points, phasor) in phases.items():
+        if len(points) != len(frequency) or not np.allclose(points, frequency):
+            raise MeasureError("the two phases were swept at different points")
+        transfer = phasor["v(vout)"] / phasor["v(vin)"]
+        results.append(rejection_db(points, transfer, 10e3))
+        columns.append(-20 * np.log10(np.abs(transfer)))
+    np.savetxt(os.path.join(folder, "psrr_curve.csv"), np.column_stack(columns),
+               delimiter=",", fmt="%.6g", header="frequency_hz,psrr_a_db,psrr_b_db",
+               comments="")
+    figure("psrr_10k_db", min(results))
+    figure("psrr_min_db", min(float(np.min(column)) for column in columns[1:]))
+
+
 def loop(folder):
     margins, gains = [], []
     for phase, (frequency, phasor) in held_phases(folder).items():
@@ -261,7 +298,10 @@ def psrr_transient(folder):
                       ["time", "v(vin)", "v(vout)"])
     supply = tone_amplitude(wave["time"], wave["v(vin)"], frequency, start, 1)
     output = tone_amplitude(wave["time"], wave["v(vout)"], frequency, start, 1)
-    figure("psrr_running_10k_db", 20 * math.log10(supply / output))
+    if abs(frequency - 10e3) < 1:
+        figure("psrr_running_10k_db", 20 * math.log10(supply / output))
+    else:
+        figure(f"psrr_running_{frequency / 1e3:g}k_db", 20 * math.log10(supply / output))
 
 
 BENCHES = {
@@ -276,6 +316,8 @@ BENCHES = {
     "quiescent": quiescent,
     "loadstep": loadstep,
     "psrr_transient": psrr_transient,
+    "psrr_curve": psrr_curve,
+    "ripple": ripple,
 }
 
 
