@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/dill_boost.toml
 SIM     := signoff sim $(CONFIG)
-BENCHES := regulate accuracy dropout psrr loop startup powerup quiescent loadstep model
+BENCHES := model accuracy dropout psrr startup powerup loop regulate quiescent loadstep
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON  ?= python3
 
@@ -15,6 +15,8 @@ PYTHON  ?= python3
 #----------------------------------------------------------------------
 # Whole regulator at the typical corner
 #----------------------------------------------------------------------
+# The longest runs (the model bench, accuracy, dropout) are listed first,
+# so that they start first.
 typical: layout
 	$(SIM) $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
@@ -27,10 +29,10 @@ check: test signoff datasheet-check
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Four runs at a time: with eight on this machine's eight cores the shared
-# memory system added a third to every run's CPU time (accuracy at tt: 104 s
-# alone, 115 s four at a time, 139 s eight at a time).
-SIGNOFF_JOBS ?= 4
+# Three runs at a time: on this machine's eight cores the shared memory
+# system adds to every run's CPU time (accuracy at tt: 104 s alone, 115 s
+# four at a time, 139 s eight at a time), and the CPU budget is 150 minutes.
+SIGNOFF_JOBS ?= 3
 
 # the whole regulator, then each drawn block alone
 SIGNOFF_CONFIGS := $(CONFIG) signoff/error_amp.toml signoff/feedback_divider.toml

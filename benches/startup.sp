@@ -3,7 +3,7 @@
 .include benches/relaxed_steps.spice
 
 *--- timing
-.param t_enable=1u t_stop=12.5u span=1u
+.param t_enable=1u t_stop=14u span=1u
 .csparam t_enable={t_enable} t_stop={t_stop} span={span} high_range={high_range}
 
 *--- sources

@@ -449,6 +449,18 @@ point then converges by gmin stepping to the regulated state (VOUT 1.494 V,
 VPUMP 3.00 V). The held-clock benches set the same nodes after the preset
 file, and ngspice keeps the later nodeset, so they are unchanged.
 
+2.19 The start-up bench's final level at ss_hot
+-----------------------------------------------
+
+The same run refused the start-up at ss_hot in the 1.5 V range with a full
+resistive load: the output had settled within 2 % after 6.6 us, but its last
+microsecond still rose by 1.7 mV (1.4897 to 1.4914 V), against the 0.1 %
+that the bench's final-level check accepts. The output closes on its final
+level with a time constant of about 1.4 us, the soft start's RC behind the
+late release of READY at 125 C, and the extracted amplifier left it just
+short at 12.5 us. The bench runs 14 us again, as before section 5's CPU
+work shortened it.
+
 3. Whole-regulator records
 ==========================
 
@@ -656,7 +668,7 @@ the junction rows already hold open; no further crossing case is added.
 
 ``make loadsteps`` runs the 10 to 50 mA step with 1 us edges at the four
 corners in both ranges, with the extracted amplifier and divider, on the
-working tree that followed commit COMMIT (the circuits of the final sign-off
+tree of commit 2379712 (the circuits of the datasheet's sign-off
 run, before the detector's nodesets of section 2.18, which change no
 converged operating point).
 
@@ -702,16 +714,19 @@ equal charge, so the clock's own tone stays below 30 uV. The ripple is
 under 1 mV peak to peak, 0.08 % of the output, everywhere.
 
 3.10 The model
--------------
+--------------
 
 The model bench's figures at every corner and range are those of the
-sign-off run that the README names: model PSRR at 10 kHz within -0.33 to
-+0.03 dB of the transistors' and output noise of 38.5 to 61.7 uVrms from
-10 Hz to 100 kHz. ``doc/model_psrr.png`` and ``doc/model_dc_error.png`` were
+sign-off run in the datasheet: with the extracted core, model PSRR at
+10 kHz within -0.27 to +0.08 dB of the transistors' and output noise of 38.5
+to 61.5 uVrms from 10 Hz to 100 kHz. The datasheet's model curves (PSRR, DC
+error and noise density at every corner) come from that run's model files.
+``doc/model_psrr.png`` and ``doc/model_dc_error.png`` are older: they were
 made by ``make model-plots`` on commit 31a1d4a (the model bench at tt,
-both ranges): the first sets the model's PSRR with the clock held and
-running beside the transistors' held-clock point at 10 kHz, the second the DC
-error against load at 1.65 and 1.98 V in both ranges.
+both ranges, schematic netlists), the first with the model's PSRR with the
+clock held and running beside the transistors' held-clock point at 10 kHz,
+the second with the DC error against load at 1.65 and 1.98 V in both
+ranges.
 
 4. Layout and extraction
 ========================

@@ -9,9 +9,12 @@ The architecture was reviewed before any design work, by reading and hand
 calculation from the kit's model cards, with no simulation. Each finding below
 gives the failing case that was shown, its severity, the fix made in the
 architecture and the bench or test that covers it, with its present result.
-Unless a result says otherwise it comes from the sign-off run of `make check`
-on commit 66bb064, on the schematic netlists, and a figure over corners gives
-the worst one.
+Unless a result says otherwise, the results of findings 1 to 17 come from
+the sign-off run of `make check` on commit 66bb064, on the schematic
+netlists; those of findings 18 to 31 that name a row come from the sign-off
+run with the error amplifier and divider extracted from their layout, which
+``doc/datasheet.rst`` and the README give in full. A figure over corners
+gives the worst one.
 
 .. list-table:: Review findings
    :name: table-review
@@ -65,7 +68,7 @@ the worst one.
      - datasheet figure below the limit; row unaffected
      - Replica-referenced shift; running-clock PSRR recorded beside the row, target 40 dB
      - make psrr-transient, recorded in the design notes
-     - 46.8 dB (1.2 V range) and 44.8 dB (1.5 V range) at tt with the clock running (design notes 3.1)
+     - 46.8 dB (1.2 V range) and 44.8 dB (1.5 V range) at tt with the clock running, before the repair of finding 18 (design notes 3.1); the datasheet gives the model's curve with the clock running and held, and ``make psrr-curve`` records running-clock points at 10 and 100 kHz (design notes 3.11)
    * - 8
      - .noise with fully-on 5 V NMOS switches reads low or nan
      - breaks the noise figure
@@ -101,7 +104,7 @@ the worst one.
      - no row; datasheet
      - Stated in the datasheet; start-up measured from that state
      - startup bench prints VOUT before enable
-     - VOUT before enable up to 0.28 V at no load and 0.07 V with full load (ff_hot)
+     - VOUT before enable up to 0.28 V at no load and 0.07 V with full load (ff_hot), stated in the datasheet's section 7 from the start-up runs
    * - 14
      - The rows imply about 104 simulations, 25 to 35 minutes on 8 cores
      - risk to the 30-minute aim
@@ -197,19 +200,19 @@ one.
      - breaks the 40 dB limit in the running circuit while the row passed
      - The psrr bench steps VIN by 30 mV with the clock running, reads VPUMP/VIN from the step and drives VPUMP at that ratio in the held AC. The amplifier's replica diode node carries a cancelling capacitor, R_LS is 21 % above R_REP, Cc is 4.6 pF and Rz 20 kOhm (attempts in ``doc/attempts/psrr_*``)
      - psrr row at every corner and range; ``make psrr-transient`` beside it
-     - 46.8 dB at ss_hot in the 1.5 V range, 46.8 to 58.1 dB over the corners and ranges with the running pump's VPUMP/VIN of 1.94 to 2.10; with the clock running 45.6 to 57.4 dB, within 1.5 dB of the row at each corner and range (``make psrr-transient``, design notes 3.1). Under 24 mismatch samples at tt the least is 44.6 dB (design notes 3.6), a risk at ss_hot that has not been run
+     - 45.4 dB at ss_hot in the 1.5 V range, 45.4 to 54.9 dB over the corners and ranges with the running pump's VPUMP/VIN of 1.91 to 2.11 (extracted core); on the schematics 46.8 dB, and with the clock running 45.6 to 57.4 dB, within 1.5 dB of the held row at each corner and range (``make psrr-transient``, design notes 3.1). Under 24 mismatch samples at tt on the schematics the least is 44.6 dB (design notes 3.6), a risk at ss_hot that has not been run
    * - 19
      - Pump's isolation junctions forward-biased: the p-well (VIN) to deep n-well (then VPUMP) at 1.05 V while disabled at ss_cold, and the output PMOS drains 0.7 V into their well at start-up
      - latch-up risk
      - Deep n-well on VIN; p-well on a selector of the lower plate with a native pull-down while ENB is high; n-well on a selector of the higher plate and VPUMP; the kit's ps2dn diode in the netlist, pw2dn by its capacitance (design notes 2.7)
      - startup, powerup and stopped-clock benches print each junction's largest forward bias; rows junction_startup and junction_powerup
-     - Open, in the pending list: 0.527 V at ff_hot on start-up and 0.417 V at ss_cold on power-up, p-well or n-well lagging a plate for about a nanosecond on the pump's first cycles; 0.26 to 0.40 V at the other corners; p-well to deep n-well 0.02 V at most. Four recorded attempts (design notes 2.12)
+     - Open, in the pending list: 0.527 V at ff_hot on start-up and 0.497 V at ss_cold in the 1.5 V range on power-up (0.417 V on the schematics), a plate moving faster than its well for about a nanosecond on the pump's first cycles; 0.26 to 0.40 V at the other corners; p-well to deep n-well 0.03 V at most. Four recorded attempts (design notes 2.12)
    * - 20
      - Power-up with EN high overshoots by 18 to 23 %: the soft start ends before VPUMP can run the amplifier
      - breaks the start-up overshoot limit in the commonest power-up
      - Pump-ready detector (finding 31) holds the whole disable and restarts the soft start
      - powerup bench, rows powerup_settle and powerup_overshoot at every corner and range; ``make powerup-offset``
-     - Settling 1.3 to 5.4 us after the ramp's end, overshoot 0.02 % or less at every corner and range; with the amplifier's offset forced to plus and minus 5 mV (3.5 sigma), settling within 0.04 us of that and overshoot under 0.03 % (``make powerup-offset``, design notes 3.5)
+     - Settling 1.5 to 5.5 us after the ramp's end, overshoot 0.02 % or less at every corner and range (extracted core); on the schematics, with the amplifier's offset forced to plus and minus 5 mV (3.5 sigma), settling within 0.04 us of that and overshoot under 0.03 % (``make powerup-offset``, design notes 3.5)
    * - 21
      - The start-up rows judged against the waveform's own final level, so the divider_taps_swapped fault passed them
      - a bench that passes for the wrong reason
@@ -251,7 +254,7 @@ one.
      - breaks the no-load target
      - The cancelling capacitor went on the replica's diode node (REPP to REPN), not the mirror's; Cc and Rz tuned again
      - phase_margin and startup rows; ``make loop-noload``
-     - Phase margin 75.5 deg or more from 0.1 to 50 mA; no load 48.4 deg or more; no-load start-up settles in 3.9 to 6.4 us
+     - Phase margin 75.2 deg or more from 0.1 to 50 mA and start-up settling in 4.1 to 6.8 us (extracted core); no load 48.4 deg or more on the schematics (``make loop-noload``)
    * - 28
      - With EN high and the pump not yet running, the reservoir's and the amplifier's current flows through the output PMOS drain-to-well and p-well to deep n-well junctions
      - latch-up risk in the commonest power-up
