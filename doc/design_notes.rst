@@ -667,10 +667,10 @@ the junction rows already hold open; no further crossing case is added.
 --------------
 
 ``make loadsteps`` runs the 10 to 50 mA step with 1 us edges at the four
-corners in both ranges, with the extracted amplifier and divider, on the
-tree of commit 2379712 (the circuits of the datasheet's sign-off
-run, before the detector's nodesets of section 2.18, which change no
-converged operating point).
+corners in both ranges, with the extracted amplifier and divider. It ran on
+the working tree that became commit 2379712 before the detector's nodesets
+of section 2.18 were added to it; they change no operating point that
+converges without them.
 
 .. table:: Load step undershoot (mV)
    :name: table-loadsteps
@@ -727,6 +727,47 @@ both ranges, schematic netlists), the first with the model's PSRR with the
 clock held and running beside the transistors' held-clock point at 10 kHz,
 the second with the DC error against load at 1.65 and 1.98 V in both
 ranges.
+
+3.11 Supply rejection against frequency
+---------------------------------------
+
+``make psrr-curve`` runs the psrr bench's held-clock method from 10 Hz to
+10 MHz at every corner and range (25 mA, VPUMP driven at the running pump's
+VPUMP/VIN, the worse phase at each point), the model bench at the same
+corners, and the running-clock bench at 10 and 100 kHz at tt and ss_hot.
+It ran on the extracted core of commit 39ade10 and made
+``doc/psrr_curve.png``. The table gives the transistors with the clock held,
+the model with the clock running, and the transistors with the clock
+running (dB, 25 mA).
+
+.. table:: PSRR against frequency, held, model and running
+   :name: table-psrr-curve
+
+   =======  =====  =======  ========  ========  =========  ===========  =========  ==========  ============  ==========
+   Corner   Range  1k held  1k model  10k held  10k model  10k running  100k held  100k model  100k running  Least held
+   =======  =====  =======  ========  ========  =========  ===========  =========  ==========  ============  ==========
+   tt       1.2 V  51.5     51.4      51.3      51.1       51.3         27.2       27.4        28.6          -6.7
+   tt       1.5 V  49.6     49.5      49.4      49.3       49.5         25.3       25.5        26.7          -6.5
+   ss_cold  1.2 V  55.4     55.3      54.9      54.8       --           24.1       24.4        --            -8.5
+   ss_cold  1.5 V  53.7     53.6      52.8      52.6       --           22.3       22.4        --            -7.6
+   ss_hot   1.2 V  55.6     55.4      53.7      53.6       53.3         21.5       22.0        22.5          -7.1
+   ss_hot   1.5 V  53.7     53.7      45.4      45.4       44.3         18.5       18.5        18.0          -5.1
+   ff_hot   1.2 V  49.0     48.8      48.8      48.6       --           29.4       29.5        --            -5.5
+   ff_hot   1.5 V  47.1     46.9      46.9      46.7       --           27.5       27.6        --            -5.5
+   =======  =====  =======  ========  ========  =========  ===========  =========  ==========  ============  ==========
+
+The model with the clock held follows the transistors' held curve within
+0.4 dB up to 100 kHz and 0.7 dB up to 10 MHz, and the running-clock points
+fall within 1.4 dB of the held curve at 10 and 100 kHz. Rejection is flat to
+about 10 kHz and falls by about 20 dB a decade above the loop's crossing.
+Above a few hundred kHz the held curve drops below 0 dB (at worst -8.5 dB at
+ss_cold), because it drives VPUMP at the pump's low-frequency VPUMP/VIN at
+every frequency, while the running pump follows VIN only up to its refresh
+bandwidth (about 360 to 410 kHz in the model); the model's running curve
+keeps 1.9 to 6.2 dB at 10 MHz, with a peak near 4 MHz. The 1 kHz running
+point was not taken: one period of 1 kHz is 1 ms of the running pump, about
+four CPU-hours a run here; at 1 kHz the held curve and the model's running
+curve lie within 0.3 dB of their 10 Hz values at every corner.
 
 4. Layout and extraction
 ========================
