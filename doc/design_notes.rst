@@ -866,38 +866,45 @@ on the extracted divider.
 
 Each run's CPU time is read as the time from its command file to its last
 output in the sign-off run's folders, since every run is one single-threaded
-ngspice; summed, these come within 1 % of the CPU time that ``.ci/run``
-prints. The first column is the clean-clone run of commit 31a1d4a, with
-eight runs at a time (162.5 CPU-minutes in all, over the 150 budget); the
-second is commit 85dc1bb, which signs off four runs at a time and changed
-no deck (138.7 CPU-minutes, 2254 s of wall time). The faults' runs took
-longer each in the second run, by this reading; why was not looked into.
-A third clean-clone run, of commit 704349f (the same decks and figures,
-with the junction benches' data read through one helper and the held
-phases' stop times set in one place), took 132.2 CPU-minutes and 2144 s.
+ngspice; summed, these come within a few percent of the CPU time that
+``.ci/run`` prints. The first column is the clean-clone run of commit
+704349f, on the schematics, four runs at a time (132.2 CPU-minutes in all,
+2144 s of wall time). The second is the clean-clone run of commit 4b877fd,
+with the extracted core and three runs at a time, which also runs the two
+drawn blocks' configurations, draws and extracts the layout, and checks the
+datasheet: 139.4 CPU-minutes and 2974 s of wall time.
 
 .. table:: CPU time of each bench in the sign-off run
    :name: table-cpu
 
    ==========================  ====  =====================  =====================  ======================
-   Bench                       Runs  Each, 8 at a time (s)  Each, 4 at a time (s)  Total, 4 at a time (s)
+   Bench                       Runs  Schematics, each (s)   Extracted core (s)     Extracted core, total
    ==========================  ====  =====================  =====================  ======================
-   accuracy                    28    148.6                  133.2                  3728
-   loop                        32    36.0                   30.6                   980
-   startup                     16    59.2                   51.1                   818
-   model                       8     129.8                  98.7                   789
-   psrr                        8     104.1                  84.8                   679
-   powerup                     8     90.1                   60.9                   487
-   faults (regulate, dropout)  4     51.1                   93.5                   374
-   dropout                     2     128.3                  109.0                  218
-   regulate                    4     39.2                   38.3                   153
-   loadstep                    4     38.2                   26.8                   107
-   quiescent                   2     36.5                   27.1                   54
-   All benches                 116                                                 8388
+   accuracy                    28    133.2                  144.7                  4053
+   startup                     16    51.1                   67.1                   1073
+   model                       8     98.7                   97.8                   782
+   loop                        32    30.6                   23.2                   741
+   powerup                     8     60.9                   55.3                   442
+   psrr                        8     84.8                   52.1                   417
+   regulate                    4     38.3                   43.4                   174
+   dropout                     2     109.0                  73.7                   147
+   loadstep                    4     26.8                   25.8                   103
+   quiescent                   2     27.1                   31.4                   63
+   All benches                 112                                                 7995
    ==========================  ====  =====================  =====================  ======================
 
-What took it from the 176 CPU-minutes that the review measured (finding 26)
-to here, at the same rows, corners and samples:
+The same commit's decks, run the hour before from the clean clone of commit
+39ade10 (the same circuits, benches and figures, and the datasheet check
+passed there too), took 220.0 CPU-minutes and 4646 s: every run took about
+1.5 times as long (accuracy 208 s a run), while two record runs of the
+running clock shared the machine for its first 40 minutes. Just after it,
+a regulate run at tt alone took 30.8 s of CPU, against 41.5 s for the same
+deck an hour and a half before with two record runs beside it. The CPU time of a run on this machine therefore moves by half
+between runs of the same deck, and the 150-minute budget holds with about
+7 % to spare in a quiet run and not in a loaded one.
+
+What took the schematic run from the 176 CPU-minutes that the review
+measured (finding 26) to 132, at the same rows, corners and samples:
 
 * accuracy as four transients from the preset state instead of one 33 us
   transient with releases and falls in VIN (section 2.16);
@@ -912,11 +919,13 @@ to here, at the same rows, corners and samples:
   point, about 3.4 s here);
 * Newton tolerances of 10 uV and 100 pA in the settled-output benches
   (section 2.11);
-* start-up runs 12.5 us (was 14), dropout 23 us (was 27), its fast ramp
-  now ending at 1.65 V;
-* four runs at a time: on this machine's eight cores, eight runs at a time
+* dropout 23 us (was 27), its fast ramp now ending at 1.65 V; start-up
+  runs 14 us again (section 2.19);
+* fewer runs at a time: on this machine's eight cores, eight runs at a time
   made each run's CPU time a third longer (accuracy at tt: 104 s alone,
   115 s four at a time, 139 s eight at a time).
 
-With two cores the same CPU time would take about 70 minutes of wall time,
-inside the 120 minutes that a CI run is given.
+The extracted core kept the cost within 5 % of the schematics only because
+the amplifier's fingers are merged into one instance a device (section
+4.2). With two cores the 139.4 CPU-minutes would take about 70 minutes of
+wall time, inside the 120 minutes that a CI run is given.

@@ -248,7 +248,7 @@ one.
      - risk to landing on 2 cores
      - ``.ci/run`` prints its CPU time; decks shortened (finding 30)
      - ``.ci/run`` output; CPU table in the design notes
-     - 132.2 CPU-minutes and 2144 s of wall time for the whole ``.ci/run`` on a clean clone of 704349f, four runs at a time, and 138.7 for 85dc1bb (design notes 4); 162.5 with eight at a time, before that change
+     - 139.4 CPU-minutes and 2974 s of wall time for the whole ``.ci/run`` on a clean clone of 4b877fd, with the extracted core, three runs at a time; 132.2 for 704349f on the schematics. A run of the same decks an hour before, on a loaded machine, took 220.0 CPU-minutes, so the budget holds only in a quiet run (design notes 5)
    * - 27
      - A cancelling capacitor the size of C_LS on the mirror's diode node costs 11 to 15 deg at crossover
      - breaks the no-load target

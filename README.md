@@ -111,7 +111,10 @@ junction rows are open, with four recorded attempts
 (`doc/attempts/junction_*`): on the pump's first enabled cycles at 125 C, and
 on the first plate edges of a VIN ramp at ss_cold, a plate moves faster than
 its well selector for about a nanosecond (design notes, section 2.12). The
-CPU and wall time of `.ci/run` are in the design notes, section 5.
+clean-clone run of `.ci/run` on commit 4b877fd took 139.4 CPU-minutes and
+2974 s of wall time on eight cores, three sign-off runs at a time; a run of
+the same decks on a loaded machine took 220 CPU-minutes (design notes,
+section 5).
 
 The error amplifier and the feedback divider are drawn in Magic from the
 kit's generators (design notes, section 4), with a common-centroid input
@@ -135,8 +138,9 @@ rests (`doc/datasheet.rst`, section 7).
 
 Two commands cover the design. The first draws the layout and runs the whole
 regulator at the typical corner without mismatch samples, and prints its
-table (about 5 minutes on eight cores); the second passes the tests and the
-sign-off, and is what continuous integration runs.
+table (309 s of wall time and 33 CPU-minutes on eight cores when last
+timed, on commit 4b877fd); the second passes the tests and the sign-off, and
+is what continuous integration runs.
 
 ```
 make typical
