@@ -8,12 +8,14 @@ import json
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasureError, read_table, read_values
+from measure.post import junction_table, run_figures
+from measure.waveform import MeasureError, read_table
 from model.regulator import LOAD_RANGE, VIN_RANGE, ModelError, Regulator
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -295,31 +297,22 @@ def models(folder):
     return found
 
 
-def waveform(folder, bench, place, name, columns):
-    path = folder / "spec" / bench / place / name
-    if not path.is_file():
+def run_folder(folder, bench, place):
+    path = folder / "spec" / bench / place
+    if not path.is_dir():
         raise DatasheetError(f"{path} is missing")
-    return read_table(str(path), columns)
-
-
-JUNCTION_COLUMNS = ["time", "v(vout)", "v(vin)", "v(vpump)", "v(xdut.xpump.t1)",
-                    "v(xdut.xpump.t2)", "v(xdut.xpump.pwell)", "v(xdut.xpump.nwell)",
-                    "v(xdut.gate)"]
+    return path
 
 
 def rest_levels(folder):
-    """VOUT at the enable edge of the loaded and unloaded start-ups at
-    each corner: the disabled pass device's leakage."""
+    """VOUT before the enable edge of the loaded and unloaded start-ups at
+    each corner, as the startup bench measures it: the disabled pass
+    device's leakage."""
     levels = {}
     for corner in CORNERS:
         for loaded in (0, 1):
-            place = f"{corner}_high_range_1_loaded_{loaded}"
-            wave = waveform(folder, "startup", place, "startup.dat", JUNCTION_COLUMNS)
-            values = read_values(str(folder / "spec" / "startup" / place / "startup.txt"))
-            if "enable" not in values:
-                raise DatasheetError(f"startup.txt at {place} gives no enable time")
-            levels[(corner, loaded)] = float(np.interp(values["enable"], wave["time"],
-                                                       wave["v(vout)"]))
+            place = run_folder(folder, "startup", f"{corner}_high_range_1_loaded_{loaded}")
+            levels[(corner, loaded)] = run_figures("startup", place)["vout_before_enable_v"]
     return levels
 
 
@@ -392,17 +385,20 @@ def plots(found, folder, out, netlists):
     save(figure, "datasheet_noise.png", model_caption + ", reference ideal")
 
     # start-up, power-up and load step
-    for bench, place, name, title, caption in (
-            ("startup", "{corner}_high_range_1_loaded_1", "startup.dat",
-             "Start-up from EN, 1.5 V range, full resistive load", "enable"),
-            ("powerup", "{corner}_high_range_1_loaded_0", "powerup.dat",
-             "Power-up with EN high, 10 us VIN ramp, 1.5 V range, no load", "ramp"),
-            ("loadstep", "{corner}", "loadstep.dat",
-             "Load step 10 to 50 mA in 1 us, 1.5 V range", "step")):
-        columns = ["time", "v(vout)"] if bench == "loadstep" else JUNCTION_COLUMNS
+    for bench, place, title in (
+            ("startup", "{corner}_high_range_1_loaded_1",
+             "Start-up from EN, 1.5 V range, full resistive load"),
+            ("powerup", "{corner}_high_range_1_loaded_0",
+             "Power-up with EN high, 10 us VIN ramp, 1.5 V range, no load"),
+            ("loadstep", "{corner}",
+             "Load step 10 to 50 mA in 1 us, 1.5 V range")):
         figure, axes = plt.subplots(figsize=(6.0, 3.6))
         for corner in CORNERS:
-            wave = waveform(folder, bench, place.format(corner=corner), name, columns)
+            path = run_folder(folder, bench, place.format(corner=corner))
+            if bench == "loadstep":
+                wave = read_table(str(path / "loadstep.dat"), ["time", "v(vout)"])
+            else:
+                wave = junction_table(str(path), f"{bench}.dat")
             axes.plot(wave["time"] * 1e6, wave["v(vout)"], color=COLOURS[corner],
                       label=f"VOUT, {corner}")
             if bench == "powerup":
@@ -424,7 +420,8 @@ def corner_vin(corner):
 # Text
 #----------------------------------------------------------------------
 
-def table(headings, lines, intro):
+def grid(headings, lines):
+    """A simple reStructuredText table's lines, columns as wide as needed."""
     widths = [max(len(str(item)) for item in column)
               for column in zip(headings, *lines)]
     rule = "  ".join("=" * width for width in widths)
@@ -432,14 +429,16 @@ def table(headings, lines, intro):
     def line(items):
         return "  ".join(str(item).ljust(width) for item, width in zip(items, widths)).rstrip()
 
-    body = [rule, line(headings), rule] + [line(items) for items in lines] + [rule]
+    return [rule, line(headings), rule] + [line(items) for items in lines] + [rule]
+
+
+def table(headings, lines, intro):
+    body = grid(headings, lines)
     return [intro, "", ".. table::", ""] + ["   " + text for text in body] + [""]
 
 
 def wrap(item):
-    import textwrap
-    lines = textwrap.wrap(item, 78, subsequent_indent="  ", break_on_hyphens=False)
-    return lines
+    return textwrap.wrap(item, 78, subsequent_indent="  ", break_on_hyphens=False)
 
 
 def characteristics(rows):
@@ -632,12 +631,14 @@ def readme_block(rows, figures):
 
 
 def readme_text(block):
+    """The README's committed results block, and the README with the fresh
+    one in its place."""
     text = (ROOT / "README.md").read_text()
     if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
         raise DatasheetError("README.md must hold the results markers once each")
     head, rest = text.split(README_BEGIN)
-    _, tail = rest.split(README_END)
-    return head, head + block + tail
+    committed, tail = rest.split(README_END)
+    return README_BEGIN + committed + README_END, head + block + tail
 
 
 #----------------------------------------------------------------------
@@ -661,7 +662,7 @@ def main(arguments):
         rest = rest_levels(folders["dill_boost"])
         text = datasheet(rows, figures, found, rest, read_pending())
         block = readme_block(rows, figures)
-        committed_readme, fresh_readme = readme_text(block)
+        committed_block, fresh_readme = readme_text(block)
         out = ROOT / ("build/datasheet" if options.check else "doc")
         out.mkdir(parents=True, exist_ok=True)
         plots(found, folders["dill_boost"], out,
@@ -670,9 +671,7 @@ def main(arguments):
         if options.check:
             committed = (ROOT / "doc" / "datasheet.rst").read_text()
             problems = compare(committed, text, "doc/datasheet.rst")
-            old_block = (ROOT / "README.md").read_text().split(README_BEGIN)[1]
-            old_block = README_BEGIN + old_block.split(README_END)[0] + README_END
-            problems += compare(old_block, block, "README.md")
+            problems += compare(committed_block, block, "README.md")
             for problem in problems:
                 print(f"datasheet: {problem}", file=sys.stderr)
             if problems:

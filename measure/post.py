@@ -2,6 +2,8 @@
 # post.py  bench figures from the files each deck writes
 #======================================================================
 
+import contextlib
+import io
 import math
 import os
 import sys
@@ -298,10 +300,7 @@ def psrr_transient(folder):
                       ["time", "v(vin)", "v(vout)"])
     supply = tone_amplitude(wave["time"], wave["v(vin)"], frequency, start, 1)
     output = tone_amplitude(wave["time"], wave["v(vout)"], frequency, start, 1)
-    if abs(frequency - 10e3) < 1:
-        figure("psrr_running_10k_db", 20 * math.log10(supply / output))
-    else:
-        figure(f"psrr_running_{frequency / 1e3:g}k_db", 20 * math.log10(supply / output))
+    figure(f"psrr_running_{frequency / 1e3:g}k_db", 20 * math.log10(supply / output))
 
 
 BENCHES = {
@@ -319,6 +318,19 @@ BENCHES = {
     "psrr_curve": psrr_curve,
     "ripple": ripple,
 }
+
+
+def run_figures(bench, folder):
+    """The figures that a bench's post-processing prints for one run."""
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        BENCHES[bench](str(folder))
+    figures = {}
+    for line in output.getvalue().split("\n"):
+        if line.strip():
+            name, _, value = line.partition(" = ")
+            figures[name.strip()] = float(value)
+    return figures
 
 
 def main(arguments):

@@ -3,14 +3,13 @@
 #======================================================================
 
 import argparse
-import contextlib
-import io
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import post
+from measure.datasheet import grid
 from measure.waveform import MeasureError, read_values
 from model.regulator import ModelError, Regulator
 
@@ -23,19 +22,6 @@ POINTS = (1e3, 10e3, 100e3)
 
 class RecordError(Exception):
     pass
-
-
-def measured(bench, folder):
-    """The figures that the bench's own post-processing prints for a run."""
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output):
-        post.BENCHES[bench](str(folder))
-    figures = {}
-    for line in output.getvalue().split("\n"):
-        if line.strip():
-            name, _, value = line.partition(" = ")
-            figures[name.strip()] = float(value)
-    return figures
 
 
 def runs(out, bench):
@@ -73,14 +59,7 @@ def high_of(parameters):
 
 
 def print_table(headings, lines):
-    widths = [max(len(str(item)) for item in column) for column in zip(headings, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    print("  ".join(str(item).ljust(width) for item, width in zip(headings, widths)).rstrip())
-    print(rule)
-    for line in lines:
-        print("  ".join(str(item).ljust(width) for item, width in zip(line, widths)).rstrip())
-    print(rule)
+    print("\n".join(grid(headings, lines)))
 
 
 #----------------------------------------------------------------------
@@ -109,7 +88,7 @@ def psrr_curve(out):
     for name, folder in runs("psrr_running", "psrr_transient").items():
         corner, parameters = place(name)
         tone = read_values(str(folder / "psrr_transient.txt"))["frequency"]
-        figures = measured("psrr_transient", folder)
+        figures = post.run_figures("psrr_transient", folder)
         if len(figures) != 1:
             raise RecordError(f"{folder}: expected one figure, got {figures}")
         running[(corner, high_of(parameters), tone)] = next(iter(figures.values()))
@@ -173,7 +152,7 @@ def loadsteps(out):
     lines = []
     for name, folder in runs("loadsteps", "loadstep").items():
         corner, parameters = place(name)
-        figures = measured("loadstep", folder)
+        figures = post.run_figures("loadstep", folder)
         lines.append([corner, RANGES[high_of(parameters)], f"{figures['undershoot_mv']:.1f}"])
     print_table(["Corner", "Range", "Undershoot (mV)"], lines)
 
@@ -182,7 +161,7 @@ def ripple(out):
     lines = []
     for name, folder in runs("ripple", "ripple").items():
         corner, parameters = place(name)
-        figures = measured("ripple", folder)
+        figures = post.run_figures("ripple", folder)
         lines.append([corner, RANGES[high_of(parameters)], f"{figures['ripple_pp_mv']:.2f}",
                       f"{figures['ripple_20mhz_uv']:.0f}", f"{figures['ripple_40mhz_uv']:.0f}"])
     print_table(["Corner", "Range", "Peak to peak (mV)", "20 MHz (uV)", "40 MHz (uV)"], lines)

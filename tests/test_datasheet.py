@@ -118,7 +118,7 @@ def test_ripple_tones(tmp_path):
     np.savetxt(tmp_path / "ripple.dat", np.column_stack([time, vout]),
                header="time v(vout)", comments=" ")
     (tmp_path / "ripple.txt").write_text("start 0\nstop 2e-06\n")
-    figures = records.measured("ripple", tmp_path)
+    figures = post.run_figures("ripple", tmp_path)
     assert figures["ripple_20mhz_uv"] == pytest.approx(100, rel=1e-3)
     assert figures["ripple_40mhz_uv"] == pytest.approx(300, rel=1e-3)
     assert 0.6 < figures["ripple_pp_mv"] < 0.8
@@ -129,4 +129,4 @@ def test_ripple_window_without_a_period_fails(tmp_path):
                header="time v(vout)", comments=" ")
     (tmp_path / "ripple.txt").write_text("start 0\nstop 1e-08\n")
     with pytest.raises(MeasureError):
-        records.measured("ripple", tmp_path)
+        post.run_figures("ripple", tmp_path)
