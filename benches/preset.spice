@@ -7,7 +7,7 @@
 * cover. preset_vin is the bench's VIN at t = 0. The operating point then
 * finds the regulator in regulation, and only the bench's own load and
 * supply steps remain.
-.ic v(vpump)={2*preset_vin - 0.3} v(xdut.xamp.refss)=0.6
+.ic v(vpump)={2*preset_vin - 0.3} v(xdut.xamp.refss)={2*preset_vin - 0.3}
 
 * The pump-ready detector is bistable, and an operating point that fails
 * Newton and gmin stepping falls back to a transient one in the disabled

@@ -2,7 +2,7 @@
 * clock_gen.spice  pump clock drivers and level shifters
 *======================================================================
 
-.subckt clock_gen VIN VPUMP GND CLK EN SEL READY PH1 PH2 ENH ENHB SELH SELHB ENB
+.subckt clock_gen VIN VPUMP GND CLK EN SEL READY PH1 PH2 ENH ENHB SELH SELHB ENB SHDN
 
 *---------------------------------------------------------------------
 * Input buffers
@@ -12,10 +12,10 @@ xclk2  clock_bar         CLK               GND             GND    sky130_fd_pr__
 xclk3  clock_true        clock_bar         VIN             VIN    sky130_fd_pr__pfet_g5v0d10v5  w=2.5   l=0.5         ad=0.725  as=0.725  pd=5.58   ps=5.58
 xclk4  clock_true        clock_bar         GND             GND    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-xen1   enable_bar        EN                VIN             VIN    sky130_fd_pr__pfet_g5v0d10v5  w=2.5   l=0.5         ad=0.725  as=0.725  pd=5.58   ps=5.58
-xen2   enable_bar        EN                GND             GND    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xen3   enable_true       enable_bar        VIN             VIN    sky130_fd_pr__pfet_g5v0d10v5  w=2.5   l=0.5         ad=0.725  as=0.725  pd=5.58   ps=5.58
-xen4   enable_true       enable_bar        GND             GND    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+xen1   SHDN              EN                VIN             VIN    sky130_fd_pr__pfet_g5v0d10v5  w=2.5   l=0.5         ad=0.725  as=0.725  pd=5.58   ps=5.58
+xen2   SHDN              EN                GND             GND    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+xen3   enable_true       SHDN              VIN             VIN    sky130_fd_pr__pfet_g5v0d10v5  w=2.5   l=0.5         ad=0.725  as=0.725  pd=5.58   ps=5.58
+xen4   enable_true       SHDN              GND             GND    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 xsel1  select_bar        SEL               VIN             VIN    sky130_fd_pr__pfet_g5v0d10v5  w=2.5   l=0.5         ad=0.725  as=0.725  pd=5.58   ps=5.58
 xsel2  select_bar        SEL               GND             GND    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -2,7 +2,7 @@
 * error_amp.spice  two-stage Miller error amplifier on the pumped rail
 *======================================================================
 
-.subckt error_amp VPUMP GND INP INN OUT IBIAS ENH ENHB ENB
+.subckt error_amp VPUMP GND INP INN OUT IBIAS ENH ENHB ENB SHDN V1
 
 *---------------------------------------------------------------------
 * Bias
@@ -19,10 +19,11 @@ xmpb0   PBIAS  PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=4   n
 *---------------------------------------------------------------------
 * Soft start
 *---------------------------------------------------------------------
-* 146 kOhm plus the outside 10 kOhm into 6.7 pF, about 1.05 us. MIM units
-* are at most 30 um a side, so every capacitor is four units whose area
-* and edge together give the capacitance of the single plate drawn before.
-xrss1   INP    REFSS  GND   sky130_fd_pr__res_high_po_0p35  l=146
+* A copy of the bias current ramps REFSS at about 0.3 V/us from release,
+* and a third input device beside the pair follows it until it passes
+* VREF. The reference pin then drives only gates. The cap's four MIM
+* units are the same as before.
+xmpss0  REFSS  PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=4   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcss1   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
 xcss2   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
 xcss3   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
@@ -38,8 +39,11 @@ xmtail  TAIL   PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=16   l=4   n
 * 400 um2 a device for offset. The wells sit on the tail: with them on
 * VPUMP the tail followed the pumped rail by body effect, and the pair's
 * gate capacitance fed that into the soft-start node.
-xmp1    V1     REFSS  TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
+xmp1    V1     INP    TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
 xmp2    MIR    INN    TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5  w=200  l=2   nf=8   ad=30     as=30     pd=204.8  ps=204.8
+
+* soft-start input, one finger of the pair; off once REFSS passes VREF
+xmpss   V1     REFSS  TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5  w=25   l=2   nf=1   ad=7.25   as=7.25   pd=50.58  ps=50.58
 
 * long mirror, gm about 0.4 of the pair's
 xmn1    MIR    MIR    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=8    l=6   nf=1   ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -122,7 +126,9 @@ xrz     CZ     V1     GND   sky130_fd_pr__res_high_po_0p69  l=41
 xmpoff1 PBIAS  ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmpoff2 LSP    ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmpoff3 G2     ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmnoff1 IBIAS  ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* IBIAS is shorted only while EN is low: the current limit and the
+* dummy load of the pump-ready handover mirror it while not ready.
+xmnoff1 IBIAS  SHDN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmnoff2 REPN   ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmnoff3 V1     ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 

@@ -4,7 +4,7 @@
 
 * VIN is not connected: the detector runs from VPUMP alone, so READY
 * does not depend on VIN at any level.
-.subckt pump_ready VIN VPUMP GND VREF READY
+.subckt pump_ready VIN VPUMP GND VREF READY IBIAS
 
 *---------------------------------------------------------------------
 * Divider

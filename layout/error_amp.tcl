@@ -207,7 +207,7 @@ set nmos_out {
     {xmnoff4 n 4 0.5 1  OUT   GND    ENB}
     {xmnoff3 n 1 0.5 1  V1    GND    ENB}
     {xmnoff2 n 1 0.5 1  REPN  GND    ENB}
-    {xmnoff1 n 1 0.5 1  IBIAS GND    ENB}
+    {xmnoff1 n 1 0.5 1  IBIAS GND    SHDN}
     {xmnss   n 1 0.5 1  REFSS GND    ENB}
     {xmnb0   n 2 2   2  GND   IBIAS  IBIAS}
     {xmnb1   n 4 2   4  BDEG  PBIAS  IBIAS}
@@ -245,36 +245,40 @@ set pmos_out {
     {xmp3    p 10 1   20 VPUMP OUT   G2}
     {xmtail  p 4  4   4  VPUMP TAIL  PBIAS}
     {xmpb0   p 4  4   1  PBIAS VPUMP PBIAS}
+    {xmpss0  p 4  4   1  REFSS VPUMP PBIAS}
     {xmpoff1 p 1  0.5 1  PBIAS VPUMP ENH}
     {xmpoff2 p 1  0.5 1  LSP   VPUMP ENH}
     {xmpoff3 p 2  0.5 1  G2    VPUMP ENH}
 }
-# Input pair, A B B A with dummies, wells on the tail. Well taps sit in
+# Input pair, A B B A with dummies, wells on the tail; the soft-start
+# input is one more finger at the left end, which leaves each half of
+# the pair the same neighbour. Well taps sit in
 # every gap because the fingers are too long for the ring alone to hold
 # latch-up distance.
 set pmos_pair {
     {dummy   p 25 2 1 TAIL TAIL tie}
-    {xmp1    p 25 2 4 TAIL V1   REFSS}
+    {xmpss   p 25 2 1 TAIL V1   REFSS}
+    {xmp1    p 25 2 4 TAIL V1   INP}
     {xmp2    p 25 2 4 TAIL MIR  INN}
     {xmp2    p 25 2 4 TAIL MIR  INN}
-    {xmp1    p 25 2 4 TAIL V1   REFSS}
+    {xmp1    p 25 2 4 TAIL V1   INP}
     {dummy   p 25 2 1 TAIL TAIL tie}
 }
 
 set y 7.0
-lassign [row $y $nmos_out {OUT V1 REPN IBIAS REFSS BDEG PBIAS GND} {IBIAS ENB} p] y - r1
+lassign [row $y $nmos_out {OUT V1 REPN IBIAS REFSS BDEG PBIAS GND} {IBIAS ENB SHDN} p] y - r1
 lassign [row $y $nmos_mirror {MIR V1 GND} {MIR} p] y - r2
 lassign [row $y $nmos_replica {REPN LSP V1 GND} {REPN} p] y - r3
 
 set y [expr {$y + 2.5}]
 set well_bottom [expr {$y - 0.3}]
 lassign [row $y $pmos_shift {LSP G2 REPP REPT LST VPUMP} {LSP REPP ENHB} n] y - r4
-lassign [row $y $pmos_out {OUT TAIL PBIAS LSP G2 VPUMP} {G2 PBIAS ENH} n] y - r5
+lassign [row $y $pmos_out {OUT TAIL PBIAS REFSS LSP G2 VPUMP} {G2 PBIAS ENH} n] y - r5
 set well_top $y
 set x_right [expr {max($r1, $r2, $r3, $r4, $r5)}]
 
 set y [expr {$y + 3.5}]
-lassign [row $y $pmos_pair {V1 MIR TAIL} {REFSS INN} "" n] y - r6 tail_y
+lassign [row $y $pmos_pair {V1 MIR TAIL} {REFSS INP INN} "" n] y - r6 tail_y
 set x_right [expr {max($x_right, $r6)}]
 
 # guard ring of the pair, tied to the tail
@@ -301,7 +305,7 @@ set top_of_devices [expr {$ring_y2 + 0.6}]
 #----------------------------------------------------------------------
 # Spine lane
 #----------------------------------------------------------------------
-set spine_nets {GND VPUMP IBIAS ENB ENH ENHB INN INP OUT PBIAS TAIL MIR
+set spine_nets {GND VPUMP IBIAS ENB ENH ENHB SHDN INN INP OUT PBIAS TAIL MIR
                 V1 G2 LSP REPN REPP REPT LST REFSS BDEG CZ}
 set x_lane [expr {$x_right + 3.0}]
 set spine_x [dict create]
@@ -333,13 +337,12 @@ set strips {
     {0p35 142 REPN  REP3}
     {0p35 121 LS4   V1}
     {0p35 142 GND   GND}
-    {0p35 146 REFSS INP}
     {0p35 34  GND   BDEG}
     {0p69 41  V1    CZ}
 }
-set lower_order {LS2 0 LS4 0 REP2 1 LST 2 REPT 3 REPN 4 GND 5 REFSS 6 V1 7}
-set upper_order {LS1 0 LS3 0 REP1 1 REP3 1 V1 2 GND 3 INP 4 BDEG 5 CZ 6}
-set y_upper [expr {$y_res + 146 + 2.0 + 2.05}]
+set lower_order {LS2 0 LS4 0 REP2 1 LST 2 REPT 3 REPN 4 GND 5 V1 6}
+set upper_order {LS1 0 LS3 0 REP1 1 REP3 1 V1 2 GND 3 BDEG 4 CZ 5}
+set y_upper [expr {$y_res + 142 + 2.0 + 2.05}]
 
 set x $x_res
 foreach strip $strips {
@@ -434,7 +437,7 @@ flatten error_amp
 load error_amp
 
 set index 1
-foreach net {VPUMP GND INP INN OUT IBIAS ENH ENHB ENB} {
+foreach net {VPUMP GND INP INN OUT IBIAS ENH ENHB ENB SHDN V1} {
     set sx [dict get $spine_x $net]
     set yt [dict get $spine_top $net]
     box values [grid [expr {$sx - 0.2}]]um [grid [expr {$yt - 0.2}]]um [grid [expr {$sx + 0.2}]]um [grid [expr {$yt + 0.2}]]um
@@ -443,7 +446,7 @@ foreach net {VPUMP GND INP INN OUT IBIAS ENH ENHB ENB} {
     incr index
 }
 # inner nets probed by the regulator testbenches
-foreach net {V1 G2 TAIL REFSS} {
+foreach net {G2 TAIL REFSS} {
     set sx [dict get $spine_x $net]
     set yt [dict get $spine_top $net]
     box values [grid [expr {$sx - 0.2}]]um [grid [expr {$yt - 0.2}]]um [grid [expr {$sx + 0.2}]]um [grid [expr {$yt + 0.2}]]um

@@ -19,7 +19,7 @@ rclk      clk_src   clk        1k
 ren       en_src    en         1k
 rsel      sel_src   sel        1k
 rready    ready_src ready      1k
-xdut      vin vpump 0 clk en sel ready ph1 ph2 enh enhb selh selhb enb  clock_gen
+xdut      vin vpump 0 clk en sel ready ph1 ph2 enh enhb selh selhb enb shdn  clock_gen
 
 xfly1     ph1  vfly  sky130_fd_pr__cap_mim_m3_1  w=58  l=58
 xfly2     ph2  vfly  sky130_fd_pr__cap_mim_m3_1  w=58  l=58
@@ -42,7 +42,7 @@ rclk_q    clk_src   clk_q      1k
 ren_q     en_src    en_q       1k
 rsel_q    sel_src   sel_q      1k
 rready_q  ready_src ready_q    1k
-xiq       vin_q vpump_q 0 clk_q en_q sel_q ready_q ph1_q ph2_q enh_q enhb_q selh_q selhb_q enb_q  clock_gen
+xiq       vin_q vpump_q 0 clk_q en_q sel_q ready_q ph1_q ph2_q enh_q enhb_q selh_q selhb_q enb_q shdn_q  clock_gen
 
 cbp1_q    ph1_q   0  0.6p
 cbp2_q    ph2_q   0  0.6p
@@ -64,7 +64,7 @@ rclk_s    clk_src   clk_s      1k
 ren_s     en_src    en_s       1k
 rsel_s    sel_src   sel_s      1k
 rready_s  ready_src ready_s    1k
-xstart    vin_s vpump_s 0 clk_s en_s sel_s ready_s ph1_s ph2_s enh_s enhb_s selh_s selhb_s enb_s  clock_gen
+xstart    vin_s vpump_s 0 clk_s en_s sel_s ready_s ph1_s ph2_s enh_s enhb_s selh_s selhb_s enb_s shdn_s  clock_gen
 
 cbp1_s    ph1_s   0  0.6p
 cbp2_s    ph2_s   0  0.6p

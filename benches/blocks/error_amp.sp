@@ -29,12 +29,12 @@ ibias   0        ibias    2u
 ribias  ibias    0        100meg
 
 *--- amplifier
-xea     vpump_ea 0  inp  inn  gate  ibias  enh  enhb  enb  error_amp
+xea     vpump_ea 0  inp  inn  gate  ibias  enh  enhb  enb  0  v1  error_amp
 
 *--- pass device and load
 vin     vin_src  0        {vdd}
 rin     vin_src  vin      0.2
-xpass   vin  gate  vout  0  pass_device
+xpass   vin  gate  vout  0  vin  pass_device
 cout    vout     0        200p
 iload   vout     0        {iload_set}
 
@@ -72,7 +72,7 @@ let gm2_us  = 1e6*@m.xea.xmp3.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gm1_us  = 1e6*@m.xea.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gmm_us  = 1e6*@m.xea.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let iq_ua   = 1e6*i(viq)
-let vos_mv  = 1000*(v(inn) - v(xea.refss))
+let vos_mv  = 1000*(v(inn) - v(inp))
 let vpump_v = v(vpump_ea)
 let gate_v  = v(gate)
 let g2_v    = v(xea.g2)

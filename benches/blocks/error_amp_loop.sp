@@ -21,7 +21,7 @@ rref    ref_src  inp      10k
 ibias   0        ibias    2u
 
 *--- amplifier, pass device and load
-xea     vpump  0  inp  inn  gate  ibias  enh  enhb  enb  error_amp
+xea     vpump  0  inp  inn  gate  ibias  enh  enhb  enb  0  v1  error_amp
 vin     vin_src  0        {vdd}
 rin     vin_src  vin      0.2
 * The pass transistor comes from the kit, sized as the pass_device cell,

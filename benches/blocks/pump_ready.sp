@@ -13,7 +13,7 @@ rrefs   ref_s_src  ref_s    10k
 vpumps  vp_s_src   0  pwl(0 {vdd}  2u {vdd}  {2u + t_up} 3.4  {t_hold} 3.3  {t_down} 3.3  {t_down + 11u} 2.2  {t_down + 13u} 2.2)
 rpumps  vp_s_src   vp_s     100
 cpumps  vp_s       0        100p
-xslow   vin_s  vp_s  0  ref_s  ready_s  pump_ready
+xslow   vin_s  vp_s  0  ref_s  ready_s  0  pump_ready
 cloads  ready_s    0        20f
 
 *--- fast ramp: response at 1 V/us
@@ -24,7 +24,7 @@ rreff   ref_f_src  ref_f    10k
 vpumpf  vp_f_src   0  pwl(0 2.2  2u 2.2  3.1u 3.3  8u 3.3  9.1u 2.2)
 rpumpf  vp_f_src   vp_f     100
 cpumpf  vp_f       0        100p
-xfast   vin_f  vp_f  0  ref_f  ready_f  pump_ready
+xfast   vin_f  vp_f  0  ref_f  ready_f  0  pump_ready
 cloadf  ready_f    0        20f
 
 *--- near-static ramp: 0.01 V/us through both levels
@@ -35,7 +35,7 @@ rrefq   ref_q_src  ref_q    10k
 vpumpq  vp_q_src   0  pwl(0 2.3  2u 2.3  3u 2.6  28u 2.85  30u 2.85  73u 2.42)
 rpumpq  vp_q_src   vp_q     100
 cpumpq  vp_q       0        100p
-xstatic vin_q  vp_q  0  ref_q  ready_q  pump_ready
+xstatic vin_q  vp_q  0  ref_q  ready_q  0  pump_ready
 cloadq  ready_q    0        20f
 
 *--- pump held below the trip: VIN at its level, VPUMP from 0 to 2.45 V
@@ -46,7 +46,7 @@ rrefu   ref_u_src  ref_u    10k
 vpumpu  vp_u_src   0  pwl(0 0  25u 2.45)
 rpumpu  vp_u_src   vp_u     100
 cpumpu  vp_u       0        100p
-xbelow  vin_u  vp_u  0  ref_u  ready_u  pump_ready
+xbelow  vin_u  vp_u  0  ref_u  ready_u  0  pump_ready
 cloadu  ready_u    0        20f
 
 *--- power-up: VIN and VPUMP from 0 together, then the pump starts at 1 V/us
@@ -57,7 +57,7 @@ rrefp   ref_p_src  ref_p    10k
 vpumpp  vp_p_src   0  pwl(0 0  10u {vdd}  12u {vdd}  {12u + (3.3 - vdd)/1e6} 3.3)
 rpumpp  vp_p_src   vp_p     100
 cpumpp  vp_p       0        100p
-xpower  vin_p  vp_p  0  ref_p  ready_p  pump_ready
+xpower  vin_p  vp_p  0  ref_p  ready_p  0  pump_ready
 cloadp  ready_p    0        20f
 
 .control

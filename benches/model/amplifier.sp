@@ -19,8 +19,8 @@ rbias    bias_rail     ibias   100meg
 *--- amplifier and pass device at the load current
 vsupply  vin_source    0       dc {vdd} ac 0
 rin      vin_source    vin     0.2
-xamp     vpump 0 vref inn gate ibias enh enhb enb  error_amp
-xpass    vin gate vout 0                           pass_device
+xamp     vpump 0 vref inn gate ibias enh enhb enb 0 v1  error_amp
+xpass    vin gate vout 0 vin                            pass_device
 iload    vout          0       {load_current}
 cwgate   gate          0       {wire_gate}
 
@@ -42,13 +42,13 @@ vinn     inn_drive     0       dc 0 ac 0
 
 .control
 set num_threads=1
-save gate vout vin vpump inn fb xamp.refss vinn#branch vpump#branch
+save gate vout vin vpump inn fb vinn#branch vpump#branch
 op
 let amp_vgate = v(gate)
 let amp_vout = v(vout)
 let amp_vin = v(vin)
 let amp_vinn = v(inn)
-let amp_vos = v(inn) - v(xamp.refss)
+let amp_vos = v(inn) - v(vref)
 let amp_vpump = v(vpump)
 let amp_ipump = -i(vpump)
 echo "vgate $&amp_vgate" > amplifier_op.txt

@@ -20,7 +20,7 @@ rsel     sel_source    sel     1k
 rready   vpump         ready   1k
 
 *--- clock generator and pump
-xclock   vin vpump 0 clk en sel ready ph1 ph2 enh enhb selh selhb enb  clock_gen
+xclock   vin vpump 0 clk en sel ready ph1 ph2 enh enhb selh selhb enb shdn  clock_gen
 xpump    vin ph1 ph2 vpump 0 enb                                      charge_pump
 cwph1    ph1           0       {wire_ph1}
 cwph2    ph2           0       {wire_ph2}
