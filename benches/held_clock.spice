@@ -53,13 +53,13 @@ ltop2    top2_node    xdut.xpump.t2  1G
 .param pump_drive=0 drive_c=1f
 .options itl1=2000
 .nodeset v(xdut.gate)={gate_hold} v(vout)={vout_hold} v(xdut.fb)={fb_hold}
-.nodeset v(xdut.xamp.v1)={v1_hold} v(xdut.xamp.g2)={g2_hold} v(xdut.xamp.tail)={tail_hold}
+.nodeset v(xdut.lim)={v1_hold} v(xdut.xamp.g2)={g2_hold} v(xdut.xamp.tail)={tail_hold}
 .nodeset v(xdut.xpump.pwell)={pwell_hold} v(xdut.xpump.nwell)={nwell_hold}
 * the detector's latch holds READY high
 .nodeset v(xdut.ready)={ready_hold} v(xdut.xready.stage2)={stage2_hold} v(xdut.xready.ready_bar)={ready_bar_hold}
 
 .control
-save vin vpump vout xdut.xpump.t1 xdut.xpump.t2 xdut.gate xdut.fb xdut.xamp.v1 xdut.xamp.g2 xdut.xamp.tail
+save vin vpump vout xdut.xpump.t1 xdut.xpump.t2 xdut.gate xdut.fb xdut.lim xdut.xamp.g2 xdut.xamp.tail
 save xdut.xpump.pwell xdut.xpump.nwell xdut.ready xdut.xready.stage2 xdut.xready.ready_bar
 set wr_singlescale
 set wr_vecnames
@@ -104,7 +104,7 @@ foreach high 1 0
   let value = v(xdut.fb)[last]
   echo "tran_fb $&value" >> held_{$phase}.txt
   set fb_held = "$&value"
-  let value = v(xdut.xamp.v1)[last]
+  let value = v(xdut.lim)[last]
   echo "tran_v1 $&value" >> held_{$phase}.txt
   set v1_held = "$&value"
   let value = v(xdut.xamp.g2)[last]
@@ -182,7 +182,7 @@ foreach high 1 0
   echo "op_vout $&value" >> held_{$phase}.txt
   let value = v(xdut.fb)
   echo "op_fb $&value" >> held_{$phase}.txt
-  let value = v(xdut.xamp.v1)
+  let value = v(xdut.lim)
   echo "op_v1 $&value" >> held_{$phase}.txt
   let value = v(xdut.xamp.g2)
   echo "op_g2 $&value" >> held_{$phase}.txt

@@ -62,7 +62,7 @@ set noaskquit
 * closed-loop operating point
 op
 let vout_v  = v(vout)
-let v1_v    = v(xea.v1)
+let v1_v    = v(v1)
 let vtail   = v(xea.tail)
 let vdsat_n = @m.xea.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let vdsat_p = @m.xea.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
@@ -76,7 +76,7 @@ let vos_mv  = 1000*(v(inn) - v(inp))
 let vpump_v = v(vpump_ea)
 let gate_v  = v(gate)
 let g2_v    = v(xea.g2)
-let shift_v = v(xea.g2) - v(xea.v1)
+let shift_v = v(xea.g2) - v(v1)
 let irep_ua = 1e6*@m.xea.xmnrep.msky130_fd_pr__nfet_g5v0d10v5[id]
 let i2_ua   = 1e6*@m.xea.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 echo "vout_v = $&vout_v"
