@@ -6,9 +6,31 @@ CONFIG  := signoff/dill_boost.toml
 SIM     := signoff sim $(CONFIG)
 BENCHES := model accuracy dropout psrr startup powerup loop regulate quiescent loadstep
 CORNERS := tt,ss_cold,ss_hot,ff_hot
-PYTHON  ?= python3
 
-.PHONY: typical check test signoff blocks crossings psrr-transient loadsteps ripple psrr-curve \
+# The kit's magicrc reads PDK_ROOT from the environment.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+#----------------------------------------------------------------------
+# Python environment
+#----------------------------------------------------------------------
+# The measurements, the model and the tests run from build/venv, which
+# every command below makes first. The benches' post-processing and the
+# model bench run "python3" from PATH, so the venv goes first on it.
+BASE_PYTHON ?= python3
+VENV        := build/venv
+PACKAGES    := numpy scipy matplotlib pytest
+PYTHON      := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+$(VENV)/ready:
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir $(PACKAGES)
+	@touch $@
+
+venv: $(VENV)/ready
+
+.PHONY: venv typical check test signoff blocks crossings psrr-transient loadsteps ripple psrr-curve \
         loop-noload quiescent-line stopped-clock powerup-offset mismatch \
         model-plots datasheet datasheet-check layout layout-plots clean
 
@@ -17,7 +39,7 @@ PYTHON  ?= python3
 #----------------------------------------------------------------------
 # The longest runs (the model bench, accuracy, dropout) are listed first,
 # so that they start first.
-typical: layout
+typical: venv layout
 	$(SIM) $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -26,7 +48,7 @@ typical: layout
 #----------------------------------------------------------------------
 check: test signoff datasheet-check
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Three runs at a time: on this machine's eight cores the shared memory
@@ -37,7 +59,7 @@ SIGNOFF_JOBS ?= 3
 # the whole regulator, then each drawn block alone
 SIGNOFF_CONFIGS := $(CONFIG) signoff/error_amp.toml signoff/feedback_divider.toml
 
-signoff: layout
+signoff: venv layout
 	@start=$$(date +%s); status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
@@ -48,16 +70,15 @@ signoff: layout
 
 # The datasheet, its plots and the README's results table are generated
 # from the sign-off run; the check fails when a committed figure moved.
-datasheet:
+datasheet: venv
 	$(PYTHON) -m measure.datasheet
 
-datasheet-check:
+datasheet-check: venv
 	$(PYTHON) -m measure.datasheet --check
 
 #----------------------------------------------------------------------
 # Layout, drawn by Magic in batch into build/layout
 #----------------------------------------------------------------------
-PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := error_amp feedback_divider
 
@@ -72,7 +93,7 @@ build/layout/%.mag: layout/%.tcl
 # Magic gives each finger of a transistor its own instance, which more
 # than doubled the regulator's simulation time; the merged netlist has one
 # instance a device and every parasitic capacitor.
-build/layout/error_amp.merged.spice: build/layout/error_amp.mag layout/merge_fingers.py
+build/layout/error_amp.merged.spice: build/layout/error_amp.mag layout/merge_fingers.py $(VENV)/ready
 	signoff extract -D own_netlist= --out build/layout/extract signoff/error_amp.toml error_amp \
 	    > build/layout/error_amp.extract.log 2>&1 || (tail -5 build/layout/error_amp.extract.log; exit 1)
 	$(PYTHON) layout/merge_fingers.py build/extracted/error_amp.spice $@
@@ -81,7 +102,7 @@ build/layout/error_amp.merged.spice: build/layout/error_amp.mag layout/merge_fin
 # Python module comes with the system's python3.
 KLAYOUT_PYTHON ?= /usr/bin/python3
 
-layout-plots: layout
+layout-plots: venv layout
 	signoff extract --out build/layout/extract signoff/feedback_divider.toml feedback_divider
 	for cell in $(DRAWN); do \
 	    $(KLAYOUT_PYTHON) layout/render.py build/extracted/$$cell.gds doc/$${cell}_layout.png || exit 1; \
@@ -90,7 +111,7 @@ layout-plots: layout
 #----------------------------------------------------------------------
 # Block benches, recorded in the design notes
 #----------------------------------------------------------------------
-blocks:
+blocks: venv layout
 	$(SIM) clock_gen --corner $(CORNERS) --out build/blocks/clock_gen
 	$(SIM) charge_pump --corner $(CORNERS) --out build/blocks/charge_pump
 	$(SIM) pump_ready --corner $(CORNERS) --out build/blocks/pump_ready
@@ -99,57 +120,57 @@ blocks:
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges that the four corners leave out
-crossings:
+crossings: venv layout
 	signoff sim benches/crossings.toml clock_gen charge_pump pump_ready error_amp feedback_divider \
 	    --corner ss_cold_low_rc,ff_hot_high_rc,ff_cold,ss_hot_high_vin --out build/crossings
 
 #----------------------------------------------------------------------
 # Longer records
 #----------------------------------------------------------------------
-psrr-transient:
+psrr-transient: venv layout
 	$(SIM) psrr_transient --corner $(CORNERS) --at high_range=0,1 --out build/psrr_transient
 
-loadsteps:
+loadsteps: venv layout
 	$(SIM) loadstep --corner $(CORNERS) --at high_range=0,1 --out build/loadsteps
 	$(PYTHON) -m measure.records loadsteps
 
 # 40 clock periods at 50 mA
-ripple:
+ripple: venv layout
 	$(SIM) ripple --corner $(CORNERS) --at high_range=0,1 --out build/ripple
 	$(PYTHON) -m measure.records ripple
 
 # Held-clock curves with the model beside them, and running-clock points.
 # A 1 kHz running point needs 1 ms of the running pump, about 4 CPU-hours
 # a run, and is not taken.
-psrr-curve:
+psrr-curve: venv layout
 	$(SIM) psrr_curve --corner $(CORNERS) --at high_range=0,1 --out build/psrr_curve
 	$(SIM) model --corner $(CORNERS) --at high_range=0,1 --out build/psrr_curve_model
 	$(SIM) psrr_transient --corner tt,ss_hot --at high_range=0,1 --at tone=10k,100k \
 	    --out build/psrr_running
 	$(PYTHON) -m measure.records psrr-curve
 
-loop-noload:
+loop-noload: venv layout
 	$(SIM) loop --corner $(CORNERS) --at load_ma=0 --at high_range=0,1 --out build/loop_noload
 
-quiescent-line:
+quiescent-line: venv layout
 	$(SIM) quiescent --corner tt --at high_range=0,1 --at vdd=1.65,1.8,1.98 --out build/quiescent_line
 
-stopped-clock:
+stopped-clock: venv layout
 	$(SIM) stopped_clock --corner $(CORNERS) --at high_range=0,1 --out build/stopped_clock
 
 # the input offset at three sigma, from the accuracy mismatch rows
-powerup-offset:
+powerup-offset: venv layout
 	$(SIM) powerup_offset --corner $(CORNERS) --at high_range=0,1 --at loaded=0 \
 	    --at vref_offset=-5m,5m --out build/powerup_offset
 
-mismatch:
+mismatch: venv layout
 	$(SIM) loop --corner tt --at high_range=0,1 --at load_ma=0.1 --samples 24 --out build/mismatch_loop
 	$(SIM) psrr --corner tt --at high_range=0,1 --samples 24 --out build/mismatch_psrr
 
 #----------------------------------------------------------------------
 # Model plots, generated into doc/
 #----------------------------------------------------------------------
-model-plots:
+model-plots: venv layout
 	$(SIM) model --corner tt --at high_range=0,1 --out build/model_plots
 	$(PYTHON) -m model.plots build/model_plots/spec/model
 
