@@ -42,7 +42,7 @@ vinn     inn_drive     0       dc 0 ac 0
 
 .control
 set num_threads=1
-save gate vout vin vpump inn fb vinn#branch vpump#branch
+save gate vout vin vpump inn fb vref vinn#branch vpump#branch
 op
 let amp_vgate = v(gate)
 let amp_vout = v(vout)
