@@ -111,11 +111,13 @@ layout-plots: venv layout
 #----------------------------------------------------------------------
 # Block benches, recorded in the design notes
 #----------------------------------------------------------------------
+# The amplifier's bench reads its devices' operating points, which only
+# the schematic's device names give.
 blocks: venv layout
 	$(SIM) clock_gen --corner $(CORNERS) --out build/blocks/clock_gen
 	$(SIM) charge_pump --corner $(CORNERS) --out build/blocks/charge_pump
 	$(SIM) pump_ready --corner $(CORNERS) --out build/blocks/pump_ready
-	$(SIM) error_amp --corner $(CORNERS) --out build/blocks/error_amp
+	$(SIM) error_amp --schematic --corner $(CORNERS) --out build/blocks/error_amp
 	$(SIM) feedback_divider --corner $(CORNERS) --out build/blocks/feedback_divider
 
 # Each block's shortest bench at the crossings of the specification's
