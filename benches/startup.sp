@@ -18,11 +18,11 @@ vsel     sel_source  0  {high_range*vlogic}
 rload    vout        0  {r_load}
 
 .control
-save vout vin vpump xdut.xpump.t1 xdut.xpump.t2 xdut.xpump.pwell xdut.xpump.nwell xdut.gate
+save vout vin vpump xdut.xpump.t1 xdut.xpump.t2 xdut.xpump.pwell xdut.xpump.nwell xdut.gate vref xdut.ready
 tran 1n $&t_stop 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vout) v(vin) v(vpump) v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.pwell) v(xdut.xpump.nwell) v(xdut.gate)
+wrdata startup.dat v(vout) v(vin) v(vpump) v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.pwell) v(xdut.xpump.nwell) v(xdut.gate) v(vref) v(xdut.ready)
 echo "enable $&t_enable" > startup.txt
 echo "stop $&t_stop" >> startup.txt
 echo "span $&span" >> startup.txt

@@ -123,7 +123,10 @@ xrz     CZ     V1     GND   sky130_fd_pr__res_high_po_0p69  l=41
 *---------------------------------------------------------------------
 * Power down
 *---------------------------------------------------------------------
-xmpoff1 PBIAS  ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* PBIAS has no pull-up: the bias, tail and soft-start source run while
+* EN is high, and SHDN stops them through IBIAS. A tail that started at
+* release rose 0.75 V in 0.3 us and kicked the VREF pin 25 mV through
+* the pair's gate, against the pump-ready detector's 40 mV of margin.
 xmpoff2 LSP    ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmpoff3 G2     ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 * IBIAS is shorted only while EN is low: the current limit and the

@@ -123,6 +123,18 @@ xmi2n   READY      ready_bar  GND      GND    sky130_fd_pr__nfet_g5v0d10v5  w=1 
 * holds ready_bar at VPUMP during power-up
 xcrb    VPUMP      ready_bar  sky130_fd_pr__cap_mim_m3_1  w=2.2  l=2.2
 
+*---------------------------------------------------------------------
+* Dummy load
+*---------------------------------------------------------------------
+* Draws from VPUMP what the amplifier adds at release, until READY, so
+* the pump reaches the release already loaded and does not droop into
+* the trip. The mirror is 25 times the amplifier's bias diode, which is
+* its enabled current less the 10 to 14 uA it draws while waiting. SHDN
+* shorts IBIAS while EN is low, which turns it off. The switch on
+* ready_bar doubles as the mirror's cascode.
+xmdsw   VPUMP      ready_bar  dummy    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmd     dummy      IBIAS      GND      GND    sky130_fd_pr__nfet_g5v0d10v5  w=100   l=2     nf=50 ad=15     as=15     pd=130    ps=130
+
 * wire estimate
 cwtap   tap        GND        5f
 * wire estimate

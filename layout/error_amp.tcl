@@ -246,7 +246,6 @@ set pmos_out {
     {xmtail  p 4  4   4  VPUMP TAIL  PBIAS}
     {xmpb0   p 4  4   1  PBIAS VPUMP PBIAS}
     {xmpss0  p 4  4   1  REFSS VPUMP PBIAS}
-    {xmpoff1 p 1  0.5 1  PBIAS VPUMP ENH}
     {xmpoff2 p 1  0.5 1  LSP   VPUMP ENH}
     {xmpoff3 p 2  0.5 1  G2    VPUMP ENH}
 }

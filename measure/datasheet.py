@@ -155,6 +155,8 @@ def conditions(where):
             words.append("full load" if float(value) else "no load")
         elif name == "load_ma":
             words.append(f"{float(value):g} mA")
+        elif name == "vin_level":
+            words.append(f"{float(value):g} V in")
         elif name and value:
             words.append(f"{name} {value}")
         else:

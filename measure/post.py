@@ -12,7 +12,7 @@ import numpy as np
 
 from measure.waveform import (JUNCTION_NODES, MeasureError, cycle_mean, dropout,
                               error_pct, held_point_check, junction_forward,
-                              loop_margins, need, read_table,
+                              logic_edges, loop_margins, mean, need, read_table,
                               read_values, rejection_db, settle_time,
                               settled_mean, signed_worst, overshoot_pct,
                               tone_amplitude, undershoot)
@@ -25,6 +25,10 @@ PUMP_SETTLED_SHARE = 0.02
 CLOCK_PERIOD = 50e-9
 # the specification's output accuracy, which a start-up must end inside
 FINAL_LIMIT_PCT = 2.5
+# VREF at the pin: before enable, and after READY rises, long enough that
+# a kick of a few ns at the edge does not move the mean
+VREF_BEFORE = 0.5e-6
+VREF_RELEASE = 1e-6
 
 
 def nominal(high_range):
@@ -114,6 +118,32 @@ def junction_table(folder, name):
                       ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
 
 
+def first_rise(time, ready, vpump, start):
+    """READY's first rise after start, read against VPUMP."""
+    _, edges = logic_edges(time, ready, vpump)
+    for when, state in edges:
+        if state and when >= start:
+            return when
+    raise MeasureError(f"READY never rises after {start:g} s")
+
+
+def reference_moves(time, vref, ready, vpump, enable, stop, span):
+    """VREF at the pin before enable, over the microsecond after READY
+    rises, and settled, with the largest difference among them."""
+    release = first_rise(time, ready, vpump, enable)
+    if release + VREF_RELEASE > stop:
+        raise MeasureError(f"READY rises at {release:g} s, too late to read VREF")
+    levels = {
+        "vref_before_v": mean(time, vref, enable - VREF_BEFORE, enable),
+        "vref_release_v": mean(time, vref, release, release + VREF_RELEASE),
+        "vref_settled_v": mean(time, vref, stop - span, stop),
+    }
+    for name, level in levels.items():
+        figure(name, level)
+    figure("release_us", 1e6 * (release - enable))
+    figure("vref_move_mv", 1e3 * (max(levels.values()) - min(levels.values())))
+
+
 def startup(folder):
     values = read_values(os.path.join(folder, "startup.txt"))
     enable, stop, span, high = need(values, "enable", "stop", "span", "high_range")
@@ -125,6 +155,10 @@ def startup(folder):
     figure("settle_us", 1e6 * settle_time(time, vout, enable, final, 0.02))
     figure("overshoot_pct", overshoot_pct(time, vout, enable, final))
     junctions(wave)
+    handover = read_table(os.path.join(folder, "startup.dat"),
+                          ["v(vref)", "v(xdut.ready)"])
+    reference_moves(time, handover["v(vref)"], handover["v(xdut.ready)"],
+                    wave["v(vpump)"], enable, stop, span)
 
 
 def powerup(folder):
@@ -138,6 +172,30 @@ def powerup(folder):
     figure("settle_us", 1e6 * settle_time(time, vout, ramp_end, final, 0.02))
     figure("overshoot_pct", overshoot_pct(time, vout, time[0], final))
     junctions(wave)
+
+
+def held_vin(folder):
+    values = read_values(os.path.join(folder, "held_vin.txt"))
+    ramp_end, stop = need(values, "ramp_end", "stop")
+    wave = read_table(os.path.join(folder, "held_vin.dat"),
+                      ["time", "v(vout)", "v(vpump)", "v(xdut.ready)"])
+    time = wave["time"]
+    if not time[0] < ramp_end < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"hold {ramp_end:g} to {stop:g} s outside the run")
+    state, edges = logic_edges(time, wave["v(xdut.ready)"], wave["v(vpump)"])
+    changes = 0
+    for when, rising in edges:
+        if when <= ramp_end:
+            state = rising
+        else:
+            changes += 1
+    held = time >= ramp_end
+    figure("ready_at_hold", int(state))
+    figure("ready_changes", changes)
+    figure("ready_end", int(edges[-1][1] if edges else state))
+    figure("vout_peak_v", wave["v(vout)"][held].max())
+    figure("vpump_min_v", wave["v(vpump)"][held].min())
+    figure("vpump_max_v", wave["v(vpump)"][held].max())
 
 
 def stopped_clock(folder):
@@ -312,6 +370,7 @@ BENCHES = {
     "startup": startup,
     "powerup": powerup,
     "stopped_clock": stopped_clock,
+    "held_vin": held_vin,
     "quiescent": quiescent,
     "loadstep": loadstep,
     "psrr_transient": psrr_transient,

@@ -163,6 +163,36 @@ def undershoot(time, value, start, stop, reference):
     return max(0.0, reference - v.min())
 
 
+def logic_edges(time, value, rail, low=0.4, high=0.6, floor=0.5):
+    """Changes of state of a logic signal read against its own rail.
+
+    The signal is high once it rises above high * rail and low once it
+    falls below low * rail, so a slow edge counts once. Samples with the
+    rail below floor (volts) carry no state. Returns the state at the
+    first sample with the rail above floor and a list of (time, state)
+    for every change after it.
+    """
+    if not 0 < low < high < 1:
+        raise MeasureError(f"thresholds {low:g} and {high:g} must rise within 0 to 1")
+    if len(time) < 2 or len(value) != len(time) or len(rail) != len(time):
+        raise MeasureError("logic signal and rail must share the time axis")
+    powered = np.nonzero(rail >= floor)[0]
+    if len(powered) == 0:
+        raise MeasureError(f"rail never reaches {floor:g} V")
+    start = powered[0]
+    state = bool(value[start] > 0.5 * (low + high) * rail[start])
+    first, edges = state, []
+    for k in powered[1:]:
+        if not state and value[k] > high * rail[k]:
+            state = True
+        elif state and value[k] < low * rail[k]:
+            state = False
+        else:
+            continue
+        edges.append((float(time[k]), state))
+    return first, edges
+
+
 def falling_crossing(time, value, level, start):
     """First time after start at which value falls through level."""
     index = np.nonzero((time >= start) & (value < level))[0]

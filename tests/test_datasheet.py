@@ -23,6 +23,11 @@ def test_three_significant_digits():
         datasheet.number(float("nan"))
 
 
+def test_conditions_in_words():
+    assert datasheet.conditions("ss_hot load_ma=50.0 vin_level=1.51") == "50 mA, 1.51 V in"
+    assert datasheet.conditions("tt high_range=1.0 loaded=0.0") == "1.5 V range, no load"
+
+
 def test_last_digit():
     assert datasheet.last_digit("46.8") == pytest.approx(0.1)
     assert datasheet.last_digit("274") == 1.0

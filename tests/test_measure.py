@@ -10,7 +10,7 @@ import pytest
 
 from measure import post
 from measure.waveform import (JUNCTION_NODES, MeasureError, junction_forward, cycle_mean, dropout, error_pct,
-                              held_point_check, loop_margins, mean, read_table,
+                              held_point_check, logic_edges, loop_margins, mean, read_table,
                               read_values, rejection_db, settle_time,
                               settled_mean, signed_worst, overshoot_pct,
                               tone_amplitude, undershoot)
@@ -275,10 +275,19 @@ def quiet_junctions(time):
             "gate": 2.2 * flat}
 
 
-def write_with_junctions(folder, name, time, vout, nodes=None):
+def write_with_junctions(folder, name, time, vout, nodes=None, extra=None):
     nodes = nodes or quiet_junctions(time)
-    header = ["time", "v(vout)"] + [JUNCTION_NODES[n] for n in nodes]
-    write_wave(folder, name, header, [time, vout] + list(nodes.values()))
+    extra = extra or {}
+    header = ["time", "v(vout)"] + [JUNCTION_NODES[n] for n in nodes] + list(extra)
+    write_wave(folder, name, header,
+               [time, vout] + list(nodes.values()) + list(extra.values()))
+
+
+def handover_nodes(time, release=4e-6, vref=None):
+    """VREF at the pin and READY on a 3.3 V VPUMP, rising at release."""
+    if vref is None:
+        vref = np.full_like(time, 0.6)
+    return {"v(vref)": vref, "v(xdut.ready)": 3.3 * (time >= release)}
 
 
 def test_regulate_picks_larger_error(tmp_path, monkeypatch, capsys):
@@ -435,7 +444,7 @@ def test_psrr_worse_phase_either_order(tmp_path, monkeypatch, capsys, worse):
 
 def test_startup_post(tmp_path, monkeypatch, capsys):
     time, vout = first_order_step(start=2e-6, stop=16e-6)
-    write_with_junctions(tmp_path, "startup.dat", time, vout)
+    write_with_junctions(tmp_path, "startup.dat", time, vout, extra=handover_nodes(time))
     (tmp_path / "startup.txt").write_text(
         "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -526,7 +535,7 @@ def test_held_state_missing_node(tmp_path):
     (1.465, 1, True), (1.46, 1, False), (1.535, 1, True), (1.54, 1, False)])
 def test_startup_final_level(tmp_path, monkeypatch, capsys, final, high, passes):
     time, vout = first_order_step(start=2e-6, stop=16e-6, final=final)
-    write_with_junctions(tmp_path, "startup.dat", time, vout)
+    write_with_junctions(tmp_path, "startup.dat", time, vout, extra=handover_nodes(time))
     (tmp_path / "startup.txt").write_text(
         f"enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range {high}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -604,7 +613,7 @@ def test_startup_prints_worst_junction(tmp_path, monkeypatch, capsys):
     time, vout = first_order_step(start=2e-6, stop=16e-6)
     nodes = quiet_junctions(time)
     nodes["pwell"] = nodes["pwell"] + 0.35 * (time > 5e-6)
-    write_with_junctions(tmp_path, "startup.dat", time, vout, nodes)
+    write_with_junctions(tmp_path, "startup.dat", time, vout, nodes, handover_nodes(time))
     (tmp_path / "startup.txt").write_text(
         "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -665,3 +674,210 @@ def test_powerup_wrong_final_level(tmp_path, monkeypatch):
         "ramp_end 10e-6\nstop 30e-6\nspan 1e-6\nhigh_range 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["powerup"]) == 1
+
+
+#----------------------------------------------------------------------
+# Pump-ready handover
+#----------------------------------------------------------------------
+
+def test_logic_edges_slow_edge_counts_once():
+    # READY rises over 1 us with 0.2 V of ripple on it: a bare half-rail
+    # threshold would count every ripple crossing
+    time = np.linspace(0, 4e-6, 4001)
+    rail = np.full_like(time, 3.0)
+    ramp = np.clip((time - 1e-6) / 1e-6, 0, 1) * 3.0
+    ready = ramp + 0.2 * np.sin(2 * np.pi * 20e6 * time)
+    first, edges = logic_edges(time, ready, rail)
+    assert first is False
+    assert len(edges) == 1
+    assert edges[0][1] is True
+    assert edges[0][0] == pytest.approx(1.6e-6, abs=0.07e-6)
+
+
+def test_logic_edges_order_and_direction():
+    time = np.linspace(0, 10e-6, 10001)
+    rail = np.full_like(time, 2.0)
+    ready = 2.0 * (((time > 2e-6) & (time < 5e-6)) | (time > 7e-6))
+    first, edges = logic_edges(time, ready, rail)
+    assert first is False
+    assert [state for _, state in edges] == [True, False, True]
+    assert [when for when, _ in edges] == pytest.approx([2e-6, 5e-6, 7e-6], abs=2e-9)
+
+
+def test_logic_edges_follows_the_rail():
+    # 1.5 V is high on a 2 V rail and low on a 4 V one
+    time = np.linspace(0, 2e-6, 201)
+    ready = np.full_like(time, 1.5)
+    rail = np.where(time < 1e-6, 2.0, 4.0)
+    first, edges = logic_edges(time, ready, rail)
+    assert first is True
+    assert len(edges) == 1 and edges[0][1] is False
+
+
+def test_logic_edges_ignores_an_unpowered_rail():
+    # below 0.5 V of rail READY means nothing, however it compares
+    time = np.linspace(0, 2e-6, 201)
+    rail = np.where(time < 1e-6, 1e-3, 3.0)
+    ready = np.where(time < 0.5e-6, 2e-3, 0.0)
+    first, edges = logic_edges(time, ready, rail)
+    assert first is False and edges == []
+
+
+def test_logic_edges_refuses_bad_input():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="never reaches"):
+        logic_edges(time, time, np.zeros_like(time))
+    with pytest.raises(MeasureError, match="share"):
+        logic_edges(time, time[:-1], np.ones_like(time))
+    with pytest.raises(MeasureError, match="thresholds"):
+        logic_edges(time, time, np.ones_like(time), low=0.6, high=0.4)
+
+
+def startup_with_vref(folder, vref, release=4e-6):
+    time, vout = first_order_step(start=2e-6, stop=16e-6)
+    write_with_junctions(folder, "startup.dat", time, vout,
+                         extra=handover_nodes(time, release, vref(time)))
+    (folder / "startup.txt").write_text(
+        "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
+
+
+def startup_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_startup_vref_at_release(tmp_path, monkeypatch, capsys, sign):
+    # 3 mV for the 0.5 us after READY rises at 4 us: 1.5 mV over the
+    # microsecond; the same step before READY would read zero
+    startup_with_vref(tmp_path, lambda t: 0.6 + sign * 3e-3 * ((t >= 4e-6) & (t < 4.5e-6)))
+    out = startup_figures(tmp_path, monkeypatch, capsys)
+    assert out["vref_before_v"] == pytest.approx(0.6, abs=1e-9)
+    assert out["vref_release_v"] == pytest.approx(0.6 + sign * 1.5e-3, abs=2e-6)
+    assert out["vref_settled_v"] == pytest.approx(0.6, abs=1e-9)
+    assert out["vref_move_mv"] == pytest.approx(1.5, abs=2e-3)
+    assert out["release_us"] == pytest.approx(2.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("before, settled, move", [
+    (0.5626, 0.6, 37.4), (0.6, 0.5626, 37.4), (0.601, 0.6, 1.0), (0.6, 0.601, 1.0)])
+def test_startup_vref_largest_move(tmp_path, monkeypatch, capsys, before, settled, move):
+    # VREF steps from its level before enable to its settled level at 3 us
+    startup_with_vref(tmp_path, lambda t: np.where(t < 3e-6, before, settled))
+    out = startup_figures(tmp_path, monkeypatch, capsys)
+    assert out["vref_before_v"] == pytest.approx(before, abs=1e-9)
+    assert out["vref_release_v"] == pytest.approx(settled, abs=1e-9)
+    assert out["vref_move_mv"] == pytest.approx(move, abs=1e-6)
+
+
+def test_startup_release_is_a_rise(tmp_path, monkeypatch):
+    # READY high from the start and falling at 4 us never releases
+    time, vout = first_order_step(start=2e-6, stop=16e-6)
+    nodes = handover_nodes(time)
+    nodes["v(xdut.ready)"] = 3.3 - nodes["v(xdut.ready)"]
+    write_with_junctions(tmp_path, "startup.dat", time, vout, extra=nodes)
+    (tmp_path / "startup.txt").write_text(
+        "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+
+
+@pytest.mark.parametrize("release", [1e-6, 15.5e-6])
+def test_startup_release_outside_window(tmp_path, monkeypatch, release):
+    # before enable it is no release; too late, no microsecond follows it
+    startup_with_vref(tmp_path, lambda t: np.full_like(t, 0.6), release=release)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+
+
+def test_startup_without_vref_fails(tmp_path, monkeypatch):
+    time, vout = first_order_step(start=2e-6, stop=16e-6)
+    write_with_junctions(tmp_path, "startup.dat", time, vout)
+    (tmp_path / "startup.txt").write_text(
+        "enable 2e-6\nstop 16e-6\nspan 1e-6\nhigh_range 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+
+
+def write_held_vin(folder, ready, vout=None, vpump=None, ramp_end=8e-6, stop=18e-6):
+    time = np.linspace(0, 18e-6, 18001)
+    vpump = vpump(time) if vpump else np.full_like(time, 2.7)
+    vout = vout(time) if vout else np.full_like(time, 0.13)
+    write_wave(folder, "held_vin.dat", ["time", "v(vout)", "v(vin)", "v(vpump)", "v(xdut.ready)"],
+               [time, vout, np.full_like(time, 1.4), vpump, ready(time) * vpump])
+    (folder / "held_vin.txt").write_text(f"ramp_end {ramp_end}\nstop {stop}\n")
+
+
+def held_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["held_vin"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+
+
+def test_held_vin_one_release(tmp_path, monkeypatch, capsys):
+    # READY rises once, 3 us into the hold; VOUT peaks at 1.23 V there
+    write_held_vin(tmp_path, lambda t: (t >= 11e-6) * 1.0,
+               vout=lambda t: np.where(t >= 11e-6, 1.2 + 0.03 * np.exp(-(t - 11e-6) / 1e-6), 0.13))
+    out = held_figures(tmp_path, monkeypatch, capsys)
+    assert out["ready_at_hold"] == 0
+    assert out["ready_changes"] == 1
+    assert out["ready_end"] == 1
+    assert out["vout_peak_v"] == pytest.approx(1.23, abs=1e-6)
+
+
+def test_held_vin_counts_chatter(tmp_path, monkeypatch, capsys):
+    # high for 1 us in every 2 us from 9 us: five rises and five falls,
+    # the last at 18 us; the pulse at 7 us, before the hold, is not counted
+    def ready(t):
+        cycling = (t >= 9e-6) & (t < 19e-6) & (np.floor((t - 9e-6) / 1e-6) % 2 == 0)
+        return (((t >= 7e-6) & (t < 7.5e-6)) | cycling) * 1.0
+    write_held_vin(tmp_path, ready)
+    out = held_figures(tmp_path, monkeypatch, capsys)
+    assert out["ready_changes"] == 10
+    assert out["ready_at_hold"] == 0
+
+
+def test_held_vin_counts_from_the_ramp_end(tmp_path, monkeypatch, capsys):
+    # the same rise at 7.5 us falls in the hold only once the ramp ends
+    # earlier, at 7 us
+    for ramp_end, expected in ((8e-6, 0), (7e-6, 1)):
+        write_held_vin(tmp_path, lambda t: (t >= 7.5e-6) * 1.0, ramp_end=ramp_end)
+        out = held_figures(tmp_path, monkeypatch, capsys)
+        assert out["ready_changes"] == expected
+        assert out["ready_end"] == 1
+
+
+def test_held_vin_pump_extremes(tmp_path, monkeypatch, capsys):
+    # VPUMP 2.5 V during the ramp, then a dip to 2.6 V and a peak of
+    # 2.9 V in the hold: the ramp's value is not read
+    def vpump(t):
+        level = np.where(t < 8e-6, 2.5, 2.7)
+        level = np.where((t >= 10e-6) & (t < 11e-6), 2.6, level)
+        return np.where((t >= 14e-6) & (t < 15e-6), 2.9, level)
+    write_held_vin(tmp_path, lambda t: np.zeros_like(t), vpump=vpump)
+    out = held_figures(tmp_path, monkeypatch, capsys)
+    assert out["vpump_min_v"] == pytest.approx(2.6)
+    assert out["vpump_max_v"] == pytest.approx(2.9)
+    assert out["ready_changes"] == 0
+
+
+@pytest.mark.parametrize("ramp_end, stop", [(20e-6, 25e-6), (8e-6, 30e-6), (8e-6, 6e-6)])
+def test_held_vin_hold_outside_run(tmp_path, monkeypatch, ramp_end, stop):
+    write_held_vin(tmp_path, lambda t: np.zeros_like(t), ramp_end=ramp_end, stop=stop)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["held_vin"]) == 1
+
+
+def test_held_vin_missing_or_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["held_vin"]) == 1
+    write_held_vin(tmp_path, lambda t: np.zeros_like(t))
+    (tmp_path / "held_vin.txt").write_text("ramp_end 8e-6\n")
+    assert post.main(["held_vin"]) == 1
+    (tmp_path / "held_vin.txt").write_text("ramp_end 8e-6\nstop 18e-6\n")
+    with open(tmp_path / "held_vin.dat", "a") as handle:
+        handle.write("1.9e-05 0.13 1.4 x 2.7\n")
+    assert post.main(["held_vin"]) == 1
