@@ -118,9 +118,14 @@ PMOS over a 90/2 um sink of 45 uA. The level shift is R_LS carrying about
 C_LS of 2.7 pF across it. R_LS is 21 % above R_REP, and C_REP (45 x 45 um, on
 the replica's diode node) gives the replica current the zero of R_LS C_LS, so
 that the shift follows the running pump's 2 VIN whole at 10 kHz (section
-2.8). Cc is 4.6 pF and Rz 20 kOhm. The soft start is 146 kOhm and 6.7 pF on
-the reference input, held at ground by ENB. The tail branch is
-source-degenerated so that its current rises about 25 % from -40 to 125 C.
+2.8). Cc is 4.6 pF and Rz 20 kOhm. In the soft start a 2 uA copy of the
+bias current ramps REFSS across 6.7 pF at about 0.3 V/us, and a third input
+device (25/2 um) beside the pair follows it until it passes VREF. ENB holds
+REFSS at ground. The tail branch is source-degenerated so that its current
+rises about 25 % from -40 to 125 C. The bias, the tail and the soft-start
+source run whenever EN is high, and only the level shift, the replica and
+the second stage wait for READY (section 2.20). While EN is high and READY
+low the amplifier draws 10.1 to 14.4 uA from VPUMP.
 
 The error_amp bench closes the loop through the real pass device at 25 mA in
 the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V.
@@ -181,16 +186,46 @@ in ratio so that the tap follows VPUMP without the bare string's 0.1 us lag.
 READY low drives the whole disable (ENB, ENH) through the clock generator, so
 the soft start starts again whenever VPUMP falls below the trip.
 
-.. table:: Pump-ready bench, VPUMP ramped at 0.01 V/us
+Until READY rises, a dummy load draws from VPUMP the current that the
+amplifier adds at release, so the pump reaches the release already carrying
+its load and does not droop toward the trip when the amplifier starts. It is
+50 fingers of the amplifier's 2/2 um bias diode, mirrored from IBIAS, under
+a 4/0.5 um NMOS cascode whose gate is ready_bar. It is off once READY is
+high and, because SHDN shorts IBIAS, while EN is low. It matches the
+amplifier's enabled current less what the amplifier already draws while it
+waits for READY (section 1.3).
+
+The bench attaches the regulator's side of the reference to the detectors
+of the slow and near-static ramps: the error amplifier on the same VPUMP and
+VREF nodes, enabled through the clock generator with its clock held, and
+its loop closed through the pass device and the divider in the 1.2 V range.
+Two more detectors are held below the trip, one with the amplifier's bias
+diode fed and one with it shorted as SHDN does, and the difference of their
+currents is the dummy load. The table gives the near-static levels and the
+currents from VPUMP, from ``make blocks`` on commit bb57b27 with the
+amplifier extracted. The load change at release is the load after it less
+the load before it, detector and amplifier together.
+
+.. table:: Pump-ready bench with the amplifier attached, VPUMP ramped at 0.01 V/us
    :name: table-ready
 
-   ==========================  ======  =======  ======  ======
-   Figure                      tt      ss_cold  ss_hot  ff_hot
-   ==========================  ======  =======  ======  ======
-   Release (V)                 2.725   2.735    2.715   2.710
-   Trip (V)                    2.542   2.550    2.525   2.529
-   Current from VPUMP (uA)     1.70    1.72     1.38    1.75
-   ==========================  ======  =======  ======  ======
+   =====================================  ======  =======  ======  ======
+   Figure                                 tt      ss_cold  ss_hot  ff_hot
+   =====================================  ======  =======  ======  ======
+   Release (V)                            2.728   2.738    2.717   2.712
+   Trip (V)                               2.538   2.547    2.522   2.526
+   Detector, READY high (uA)              1.69    1.72     1.38    1.74
+   Dummy load at 2.45 V (uA)              50.5    51.5     51.4    50.0
+   Amplifier waiting for READY (uA)       12.0    10.1     13.0    14.4
+   Amplifier after release (uA)           60.7    61.1     63.2    62.8
+   Load change at release (uA)            -2.1    -1.0     -1.5    -1.9
+   =====================================  ======  =======  ======  ======
+
+Attached, the amplifier moves the release up by 2 to 3 mV and the trip down
+by 3 to 4 mV against the detector alone (2.725, 2.735, 2.715 and 2.710 V;
+2.542, 2.550, 2.525 and 2.529 V). The load falls slightly at release, so
+VPUMP rises by up to 8 mV on the pump's 3.7 kOhm. The detector's own current
+with READY high is unchanged to 0.01 uA, so the dummy draws nothing then.
 
 The release sits 0.23 V or more below the pumped level at ss (2.96 V with
 65 uA) and the hysteresis is 0.18 to 0.19 V, inside the plan's window (trip
@@ -460,6 +495,31 @@ level with a time constant of about 1.4 us, the soft start's RC behind the
 late release of READY at 125 C, and the extracted amplifier left it just
 short at 12.5 us. The bench runs 14 us again, as before section 5's CPU
 work shortened it.
+
+2.20 A kick on the reference pin at release
+-------------------------------------------
+
+Once the soft start had moved to the amplifier's side, the startup bench at
+tt read VREF at the pin, behind the harness's 10 kOhm, 22 to 31 mV high for
+0.2 us after READY rose, and 5.0 mV high on average over the first
+microsecond. While READY was low the amplifier's bias was off and its tail
+rested at 0.35 V. At release the tail rose to 1.1 V in 0.3 us, and the
+pair's gate-to-well capacitance (the wells sit on the tail) drew that charge
+from the pin. The detector's tap rises only 40 mV at release, so the kick
+took about three quarters of that margin while the detector settled. The
+PBIAS pull-up on ENH was removed: the bias, the tail and the soft-start
+source now run whenever EN is high, so the tail already rests on REFSS
+(ground) at release, and the step happens when EN rises, 0.5 us or more
+before READY. The dummy load is smaller by the 10 to 14 uA that the
+amplifier now draws while it waits (section 1.6).
+
+On commit bb57b27, with the amplifier extracted, the average over the
+microsecond after READY then fell to 0.8 to 1.1 mV at tt, 0.15 mV at
+ss_cold, 0.65 mV at ss_hot and 1.7 to 2.0 mV at ff_hot. What remains is the
+soft start itself: the tail follows REFSS from 1.1 to 1.59 V, and about
+0.55 pF of gate-to-well capacitance draws 0.1 to 0.3 uA from the pin for 1
+to 2 us. The vref_move row holds this to 1 mV and is open (the pending
+list).
 
 3. Whole-regulator records
 ==========================
@@ -768,6 +828,62 @@ keeps 1.9 to 6.2 dB at 10 MHz, with a peak near 4 MHz. The 1 kHz running
 point was not taken: one period of 1 kHz is 1 ms of the running pump, about
 four CPU-hours a run here; at 1 kHz the held curve and the model's running
 curve lie within 0.3 dB of their 10 Hz values at every corner.
+
+3.12 VIN held in the pump-ready window
+--------------------------------------
+
+The held_vin bench, whose row signs off at ss_hot and ff_hot, raises VIN
+with EN high at the power-up bench's rate (vdd in 10 us) to a level and
+holds it for 10 us, in the 1.2 V range with no load or 24 Ohm (50 mA at
+1.2 V). It counts READY's changes of state after the ramp, read against
+VPUMP with a band from 0.4 to 0.6 of it, and prints VOUT's peak and VPUMP's
+extremes over the hold. The runs below are ``signoff sim`` on the extracted
+core of commit bb57b27.
+
+The detector's window is the VIN range in which the pump, loaded by the
+dummy, settles between the trip and the release: about 1.43 to 1.52 V at
+ss_hot and 1.45 to 1.54 V at ff_hot, from a run with VIN raised in 40 mV
+steps of 4 us. The row holds two levels. At 1.455 V the loaded pump settles
+2 mV above the trip at ff_hot and 51 mV above it at ss_hot. There,
+with the dummy's mirror disconnected, READY changed state 5 times at ff_hot:
+the pump without its load reached the release, and the amplifier's current
+then pulled VPUMP below the trip. At 1.55 V the loaded pump settles just
+above the release at both corners, so the handover itself runs with VPUMP
+close to its threshold.
+
+.. table:: VIN held 10 us, 1.2 V range
+   :name: table-held-vin
+
+   ========  =======  =========  =============  ==============  ============  ============
+   Corner    VIN (V)  Load (mA)  READY changes  VPUMP before    Lowest VPUMP  VOUT peak
+                                                release (V)     after (V)     (V)
+   ========  =======  =========  =============  ==============  ============  ============
+   ss_hot    1.455    0          0              2.573           --            0.242
+   ss_hot    1.455    50         0              2.573           --            0.031
+   ss_hot    1.55     0          1              2.752           2.755         1.246
+   ss_hot    1.55     50         1              2.751           2.729         1.225
+   ff_hot    1.455    0          0              2.528           --            0.276
+   ff_hot    1.455    50         0              2.528           --            0.057
+   ff_hot    1.55     0          1              2.706           2.693         1.251
+   ff_hot    1.55     50         1              2.705           2.657         1.231
+   tt        1.455    0          0              2.561           --            0.132
+   tt        1.455    50         0              2.561           --            0.007
+   tt        1.55     0          1              2.744           2.739         1.251
+   tt        1.55     50         1              2.744           2.712         1.233
+   ========  =======  =========  =============  ==============  ============  ============
+
+Where READY stays low, the VPUMP column gives its level at the end of the
+hold. After the release VPUMP first rises by up to 0.17 V within 0.7 us,
+since the dummy goes off at once and the amplifier's current comes up more
+slowly. It then falls back while the soft start charges the pass device's
+gate, and its lowest point stays 0.13 V or more above the trip (ff_hot,
+50 mA). VOUT peaks 2.6 to 4.7 % above its final level at 1.55 V.
+
+Without the dummy load the chatter is confined to a narrow band near the
+trip: at ss_hot READY changed state 3 times at 1.43 V and once at 1.44 to
+1.47 V, and at ff_hot 5 times at 1.45 and 1.455 V and once at 1.46 V, with
+0 at 1.44 V. A run took 40 to 45 s of CPU here, so the row's eight runs
+take about 6 CPU-minutes.
 
 4. Layout and extraction
 ========================

@@ -13,7 +13,9 @@ Unless a result says otherwise, the results of findings 1 to 17 come from
 the sign-off run of `make check` on commit 66bb064, on the schematic
 netlists; those of findings 18 to 31 that name a row come from the sign-off
 run with the error amplifier and divider extracted from their layout, which
-``doc/datasheet.rst`` and the README give in full. A figure over corners
+``doc/datasheet.rst`` and the README give in full. Those of findings 33,
+34 and 39 come from ``signoff sim`` runs of their benches on the extracted
+core of commit bb57b27 (design notes 1.6, 2.20 and 3.12). A figure over corners
 gives the worst one.
 
 .. list-table:: Review findings
@@ -279,3 +281,21 @@ one.
      - VREF-referred detector with hysteresis (release 2.71 to 2.74 V, trip 2.53 to 2.55 V over the corners at 0.01 V/us) that drives the whole disable (ENH, ENB); its nodes set by nodeset and checked in the held operating point
      - pump_ready bench (``make blocks``); powerup bench; ``make powerup-offset`` with the amplifier's offset forced to plus and minus 5 mV
      - Power-up rows met at every corner and range; the offset-forced runs settle within 0.04 us of the unforced ones; the held operating-point check passed in every psrr and loop run
+   * - 33
+     - The soft start loaded the VREF pin: 146 kOhm from INP to a grounded REFSS drew 3.7 uA through the 10 kOhm source, so VREF read 0.56 V whenever the regulator was disabled or not ready, and the detector, which compares with the same pin, lost its hysteresis
+     - breaks the handover; disturbs a shared reference
+     - The soft start ramps on the amplifier's side and the pin drives only gates; the amplifier's bias and tail run while EN is high, so the tail does not kick the pin at release (design notes 2.20)
+     - vref_move row (startup bench); pump_ready bench with the amplifier attached
+     - VREF at the pin 0.6000 V before enable and once settled; over the microsecond after READY, 0.15 to 1.99 mV high (open: the soft start's own coupling at tt and ff_hot); the amplifier attached moves the release and the trip by 4 mV at most
+   * - 34
+     - READY chattered with VIN held at 1.35 and 1.40 V, EN high, tt, 10 mA (24 and 26 changes of state in 38 us, VOUT pulses to 0.9 V): the release's own VPUMP droop exceeded what finding 33 left of the hysteresis
+     - output pulses on power-up and brown-out
+     - A dummy VPUMP load, mirrored from IBIAS, that draws the amplifier's added current until READY (design notes 1.6); hysteresis kept whole (finding 33)
+     - held_vin_ready row at ss_hot and ff_hot, 0 and 50 mA
+     - READY changes state 0 times at 1.455 V and once, the release, at 1.55 V, at ss_hot and ff_hot with 0 and 50 mA; after the release VPUMP stays 0.13 V or more above the trip. With the dummy's mirror disconnected READY changed state 5 times at 1.455 V, ff_hot (design notes 3.12)
+   * - 39
+     - The handover at load: after release VPUMP carries the amplifier, and at 100 mA the adaptive increment as well, 0.40 to 0.45 V of droop against 0.19 V of hysteresis
+     - breaks power-up and brown-out at load
+     - The dummy load of finding 34; the adaptive increment is not built, so the range is 0 to 50 mA
+     - held_vin_ready row at 50 mA
+     - See finding 34

@@ -31,8 +31,8 @@ The top level, `circuits/dill_boost.spice`, wires six blocks, one a file in
 |---|---|---|
 | clock_gen | g5v0d10v5 | buffers CLK, EN and SEL on VIN; drives the flying capacitors with phases PH1 and PH2 from bottom-plate drivers whose PMOS and NMOS have non-overlapping gates (0.6 to 1.6 ns of dead time over the corners); gates the amplifier's enable with READY (ENB, ENH); shifts EN and SEL to the VPUMP domain |
 | charge_pump | g5v0d10v5, nfet_05v0_nvt, cap_mim_m3_1 | cross-coupled doubler, flying capacitors 2 x 6.8 pF, reservoir 115 pF; precharge pair in a p-well on a lower-plate selector over a deep n-well on VIN; output pair's n-well on a selector of the higher plate and VPUMP; native VIN-to-VPUMP follower on while the amplifier is disabled |
-| pump_ready | res_high_po, g5v0d10v5, cap_mim_m3_1 | VPUMP divider compared with VREF, with hysteresis: READY rises at 2.71 to 2.74 V and falls at 2.53 to 2.55 V; READY low holds the amplifier disabled and restarts its soft start |
-| error_amp | g5v0d10v5, cap_mim_m3_1, res_high_po | PMOS pair and NMOS mirror, replica-biased resistive level shift that follows VPUMP whole, PMOS common source, Miller Cc and Rz; soft start on VREF; output pulled low when disabled |
+| pump_ready | res_high_po, g5v0d10v5, cap_mim_m3_1 | VPUMP divider compared with VREF, with hysteresis: READY rises at 2.71 to 2.74 V and falls at 2.52 to 2.55 V; READY low holds the amplifier disabled and restarts its soft start; until READY a dummy load mirrored from IBIAS draws what the amplifier adds at release |
+| error_amp | g5v0d10v5, cap_mim_m3_1, res_high_po | PMOS pair and NMOS mirror, replica-biased resistive level shift that follows VPUMP whole, PMOS common source, Miller Cc and Rz; soft start from a current ramp on a third input device; bias and tail on while EN is high; output pulled low when disabled |
 | pass_device | nfet_05v0_nvt | native NMOS, W = 16,000 um in 160 fingers, L = 0.9 um |
 | feedback_divider | res_high_po, g5v0d10v5 | 37.5 kOhm string, taps at 0.5 and 0.4 of SENSE picked by switches driven from the VPUMP domain |
 
