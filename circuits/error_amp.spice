@@ -19,11 +19,14 @@ xmpb0   PBIAS  PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=4   n
 *---------------------------------------------------------------------
 * Soft start
 *---------------------------------------------------------------------
-* A copy of the bias current ramps REFSS at about 0.3 V/us from release,
-* and a third input device beside the pair follows it until it passes
-* VREF. The reference pin then drives only gates. The cap's four MIM
-* units are the same as before.
-xmpss0  REFSS  PBIAS  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=4   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+* A copy of IBIAS ramps REFSS at about 0.11 V/us from release, and a
+* third input device beside the pair follows it until it passes VREF.
+* The pair's tail follows the ramp, and the VREF device's gate-to-well
+* charge then flows through the reference pin, so the ramp is slow and
+* flat over temperature: 0.75 uA into 6.7 pF.
+xmnss1  SSB    IBIAS  GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=2    l=2   nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmpss1  SSB    SSB    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=4   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmpss0  REFSS  SSB    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=3    l=4   nf=1   ad=0.87   as=0.87   pd=6.58   ps=6.58
 xcss1   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
 xcss2   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4
 xcss3   REFSS  GND          sky130_fd_pr__cap_mim_m3_1      w=28.4  l=28.4

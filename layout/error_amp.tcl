@@ -210,6 +210,7 @@ set nmos_out {
     {xmnoff1 n 1 0.5 1  IBIAS GND    SHDN}
     {xmnss   n 1 0.5 1  REFSS GND    ENB}
     {xmnb0   n 2 2   2  GND   IBIAS  IBIAS}
+    {xmnss1  n 2 2   1  GND   SSB    IBIAS}
     {xmnb1   n 4 2   4  BDEG  PBIAS  IBIAS}
 }
 set nmos_mirror {
@@ -245,9 +246,12 @@ set pmos_out {
     {xmp3    p 10 1   20 VPUMP OUT   G2}
     {xmtail  p 4  4   4  VPUMP TAIL  PBIAS}
     {xmpb0   p 4  4   1  PBIAS VPUMP PBIAS}
-    {xmpss0  p 4  4   1  REFSS VPUMP PBIAS}
     {xmpoff2 p 1  0.5 1  LSP   VPUMP ENH}
     {xmpoff3 p 2  0.5 1  G2    VPUMP ENH}
+}
+set pmos_soft {
+    {xmpss1  p 4  4   1  SSB   VPUMP SSB}
+    {xmpss0  p 3  4   1  REFSS VPUMP SSB}
 }
 # Input pair, A B B A with dummies, wells on the tail; the soft-start
 # input is one more finger at the left end, which leaves each half of
@@ -265,16 +269,17 @@ set pmos_pair {
 }
 
 set y 7.0
-lassign [row $y $nmos_out {OUT V1 REPN IBIAS REFSS BDEG PBIAS GND} {IBIAS ENB SHDN} p] y - r1
+lassign [row $y $nmos_out {OUT V1 REPN IBIAS REFSS BDEG PBIAS SSB GND} {IBIAS ENB SHDN} p] y - r1
 lassign [row $y $nmos_mirror {MIR V1 GND} {MIR} p] y - r2
 lassign [row $y $nmos_replica {REPN LSP V1 GND} {REPN} p] y - r3
 
 set y [expr {$y + 2.5}]
 set well_bottom [expr {$y - 0.3}]
 lassign [row $y $pmos_shift {LSP G2 REPP REPT LST VPUMP} {LSP REPP ENHB} n] y - r4
-lassign [row $y $pmos_out {OUT TAIL PBIAS REFSS LSP G2 VPUMP} {G2 PBIAS ENH} n] y - r5
+lassign [row $y $pmos_out {OUT TAIL PBIAS LSP G2 VPUMP} {G2 PBIAS ENH} n] y - r5
+lassign [row $y $pmos_soft {SSB REFSS VPUMP} {SSB} n] y - r7
 set well_top $y
-set x_right [expr {max($r1, $r2, $r3, $r4, $r5)}]
+set x_right [expr {max($r1, $r2, $r3, $r4, $r5, $r7)}]
 
 set y [expr {$y + 3.5}]
 lassign [row $y $pmos_pair {V1 MIR TAIL} {REFSS INP INN} "" n] y - r6 tail_y
@@ -305,7 +310,7 @@ set top_of_devices [expr {$ring_y2 + 0.6}]
 # Spine lane
 #----------------------------------------------------------------------
 set spine_nets {GND VPUMP IBIAS ENB ENH ENHB SHDN INN INP OUT PBIAS TAIL MIR
-                V1 G2 LSP REPN REPP REPT LST REFSS BDEG CZ}
+                V1 G2 LSP REPN REPP REPT LST REFSS SSB BDEG CZ}
 set x_lane [expr {$x_right + 3.0}]
 set spine_x [dict create]
 foreach net $spine_nets {
