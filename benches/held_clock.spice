@@ -23,10 +23,13 @@
 *---------------------------------------------------------------------
 * 1 GH: a short at DC, open at every analysed frequency. Its series
 * resistor is 1 GOhm during the transient, so it does not load VPUMP.
-.param hold_v=0 hold_r=1e9
+* The holds are 1 uH during the transient. At 1 GH, with about a
+* nanoampere through each, some mismatch samples' transients stalled at
+* the first clock edge with "timestep too small".
+.param hold_v=0 hold_r=1e9 hold_l=1G
 vhold    hold_source  0          {hold_v}
 rhold    hold_source  hold_node  {hold_r}
-lhold    hold_node    vpump      1G
+lhold    hold_node    vpump      {hold_l}
 
 *---------------------------------------------------------------------
 * Plate hold
@@ -39,10 +42,10 @@ lhold    hold_node    vpump      1G
 .param top1_hold={vdd} top2_hold={vdd}
 vtop1    top1_source  0          {top1_hold}
 rtop1    top1_source  top1_node  {hold_r}
-ltop1    top1_node    xdut.xpump.t1  1G
+ltop1    top1_node    xdut.xpump.t1  {hold_l}
 vtop2    top2_source  0          {top2_hold}
 rtop2    top2_source  top2_node  {hold_r}
-ltop2    top2_node    xdut.xpump.t2  1G
+ltop2    top2_node    xdut.xpump.t2  {hold_l}
 
 *---------------------------------------------------------------------
 * Operating-point guess
@@ -80,9 +83,19 @@ foreach high 1 0
     set t_phase = "$&t_read_b"
   end
   alterparam hold_r = 1e9
+  alterparam hold_l = 1u
   alterparam drive_c = 1f
   reset
   tran 1n $t_phase 0 10n
+
+  * The run ends here if the transient stopped short or made no plot,
+  * since the measures below still print values over missing windows.
+  let finished = 0
+  let finished = time[length(time) - 1] gt $t_phase - 1p
+  if finished = 0
+    echo "Error: the phase $phase transient stopped short of $t_phase s"
+    quit 1
+  end
 
   * state at the stop edge
   let last = length(time) - 1
@@ -136,12 +149,25 @@ foreach high 1 0
       let window_mid = step_time + 2u
       let window_high = step_time + 3u
       let window_end = step_time + 4u
+
+      * windows inside the run
+      if window_end > time[length(time) - 1]
+        echo "Error: the VIN step's windows end after the transient"
+        quit 1
+      end
+      let pump_gain = 0
       meas tran step_vin_low    avg v(vin)   from=$&window_low  to=$&step_time
       meas tran step_vpump_low  avg v(vpump) from=$&window_low  to=$&step_time
       meas tran step_vin_high   avg v(vin)   from=$&window_high to=$&window_end
       meas tran step_vpump_mid  avg v(vpump) from=$&window_mid  to=$&window_high
       meas tran step_vpump_high avg v(vpump) from=$&window_high to=$&window_end
       let pump_gain = (step_vpump_high - step_vpump_low)/(step_vin_high - step_vin_low)
+
+      * no AC without the pump gain: a failed measure leaves it at 0
+      if pump_gain <= 0
+        echo "Error: no pump gain from the VIN step"
+        quit 1
+      end
       echo "vin_low $&step_vin_low" > pump_gain.txt
       echo "vin_high $&step_vin_high" >> pump_gain.txt
       echo "vpump_low $&step_vpump_low" >> pump_gain.txt
@@ -153,6 +179,7 @@ foreach high 1 0
 
   * held operating point
   alterparam hold_r = 1m
+  alterparam hold_l = 1G
   alterparam drive_c = 1
   alterparam hold_v = $vpump_held
   alterparam top1_hold = $top1_held

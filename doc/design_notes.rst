@@ -521,6 +521,35 @@ soft start itself: the tail follows REFSS from 1.1 to 1.59 V, and about
 to 2 us. The vref_move row holds this to 1 mV and is open (the pending
 list).
 
+2.21 The held-clock transient stalled at its first clock edge
+-------------------------------------------------------------
+
+Run over 24 mismatch samples at ss_hot in the 1.5 V range on commit ce735b9,
+the psrr bench lost the VIN-step transient of its nominal run and the second
+phase's transient of sample 6. ngspice stopped 10 ps after t = 0 with
+"timestep too small" and named the clock input or the clock generator's first
+inverter. Before the soft start moved into the amplifier, samples 6, 8, 11 and
+15 had failed the same way. The deck then went on to the held operating point
+and AC without the pump gain, and the nominal run stalled in its second phase
+for 17 minutes of CPU before it was stopped.
+
+The named node was a bystander. During the transients the VPUMP and plate
+holds were 1 GH behind 1 GOhm, and their sources sit away from the nodes that
+they hold, so each carried about a nanoampere and a flux of about 1 Wb. With
+the plate holds at 1 mH, or with their current cut a millionfold by 1e15 Ohm,
+both failing transients ran through. A clock whose first edge came 1 ns later
+saved the nominal run but not sample 6. The cause inside ngspice was not
+traced further. A likely one is rounding, since the change of 1 Wb over a step
+of a femtosecond is only a few times the flux's own rounding error. The holds
+are now 1 uH during the transients and 1 GH for the operating point and AC.
+The figures of the samples and corners that ran before moved by 0.007 dB at
+most, and the bench's CPU time fell by 5 %.
+
+A transient that stops short, VIN-step windows that end after it, or a pump
+gain that was not measured now end the run with an error status before the
+held operating point. ngspice's measures still print a value over a window
+past the end of a stopped transient (0, or the mean of what ran).
+
 3. Whole-regulator records
 ==========================
 
