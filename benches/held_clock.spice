@@ -146,9 +146,9 @@ foreach high 1 0
   if $high = 1
     if step_level > 0
       let window_low = step_time - 1u
-      let window_mid = step_time + 2u
-      let window_high = step_time + 3u
-      let window_end = step_time + 4u
+      let window_mid = step_time + 3u
+      let window_high = step_time + 4u
+      let window_end = step_time + 5u
 
       * windows inside the run
       if window_end > time[length(time) - 1]

@@ -10,7 +10,7 @@
 * VIN steps up by 30 mV at t_step, with the clock running, to give the
 * running pump's VPUMP/VIN; the clock is held 4 us later. Phase b, run
 * second, starts at the final VIN and is held after 60 periods.
-.param clock_rest=0 clock_other={vlogic} clock_cycles=142 phase_b_cycles=60 sense_ac=0
+.param clock_rest=0 clock_other={vlogic} clock_cycles=162 phase_b_cycles=60 sense_ac=0
 .param t_load=0.5u vin_step=30m t_step=3u
 .param preset_vin={vdd - vin_step}
 vsupply  vin_source  0  dc {vdd} ac 1 pwl(0 {vdd-vin_step} {t_step} {vdd-vin_step} {t_step+0.2u} {vdd})
