@@ -165,9 +165,11 @@ powerup-offset: venv layout
 	$(SIM) powerup_offset --corner $(CORNERS) --at high_range=0,1 --at loaded=0 \
 	    --at vref_offset=-5m,5m --out build/powerup_offset
 
+# PSRR also at its worst corner and range
 mismatch: venv layout
 	$(SIM) loop --corner tt --at high_range=0,1 --at load_ma=0.1 --samples 24 --out build/mismatch_loop
 	$(SIM) psrr --corner tt --at high_range=0,1 --samples 24 --out build/mismatch_psrr
+	$(SIM) psrr --corner ss_hot --at high_range=1 --samples 24 --out build/mismatch_psrr_ss_hot
 
 #----------------------------------------------------------------------
 # Model plots, generated into doc/

@@ -716,10 +716,27 @@ those parts undoes part of the cancellation, so the samples spread from 44.6
 to 66.9 dB. Taken in dB the spread is far from normal; taken on the linear
 magnitude of VOUT/VIN, whose errors add, mean plus three sigma is 44.6 dB (1.2 V range)
 and 42.8 dB (1.5 V range). Every sample meets 40 dB at tt, but ss_hot in the
-1.5 V range starts 5.7 dB lower, so under mismatch it may not. The
-specification's psrr row is set at the corners without mismatch and is met;
-PSRR under mismatch at ss_hot has not been run; it is a risk carried to the
-next stage, where larger R_LS, R_REP and C_REP area is the lever.
+1.5 V range starts 5.7 dB lower, so under mismatch it may not.
+
+``make mismatch`` therefore also runs the psrr bench at ss_hot in the 1.5 V
+range over the same 24 samples. The table below gives that run, on the
+circuits of commit ce735b9 with the extracted amplifier and divider.
+
+.. table:: 24 mismatch samples at ss_hot, 1.5 V range
+   :name: table-mismatch-ss-hot
+
+   ===================  =======  =====  =====  ==============  ============
+   Figure               Nominal  Mean   Sigma  Mean - 3 sigma  Least sample
+   ===================  =======  =====  =====  ==============  ============
+   PSRR at 10 kHz (dB)  45.98    45.62  0.64   43.71           44.27
+   Pump VPUMP/VIN       2.073    2.073  0.022  2.006           2.038
+   ===================  =======  =====  =====  ==============  ============
+
+Every sample meets 40 dB, the least (sample 5) by 4.3 dB. The samples spread
+far less here than at tt in the table above, which was taken on earlier
+circuits, and on the linear magnitude of VOUT/VIN mean plus three sigma is
+43.9 dB. The specification's psrr row is set at the corners without
+mismatch and is met.
 
 3.7 Crossings of the ranges
 ---------------------------

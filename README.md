@@ -170,11 +170,11 @@ points, into `doc/psrr_curve.png`), `make ripple` (output ripple at 50 mA),
 quiescent-line` (no-load input current at 1.65, 1.8 and 1.98 V), `make
 stopped-clock` (the clock held while enabled), `make powerup-offset`
 (power-up with the amplifier's offset forced to plus and minus 5 mV), `make
-mismatch` (phase margin at 0.1 mA and PSRR over 24 mismatch samples), `make
-loadsteps` (the load step at every corner and range), `make model-plots` (the
-model's PSRR and DC error plots in `doc/`) and `make layout-plots` (the
-layout pictures in `doc/`). The design notes give their results and the
-commit they ran on.
+mismatch` (phase margin at 0.1 mA and PSRR over 24 mismatch samples at tt,
+and PSRR at ss_hot in the 1.5 V range), `make loadsteps` (the load step at
+every corner and range), `make model-plots` (the model's PSRR and DC error
+plots in `doc/`) and `make layout-plots` (the layout pictures in `doc/`).
+The design notes give their results and the commit they ran on.
 
 The tools are ngspice, Magic and the SKY130 kit under `PDK_ROOT`, Python 3
 with numpy, scipy, matplotlib, pytest, KLayout's Python module (for `make
