@@ -4,12 +4,12 @@
 
 CONFIG  := signoff/dill_boost.toml
 SIM     := signoff sim $(CONFIG)
-BENCHES := model accuracy dropout psrr startup powerup loop regulate quiescent loadstep
+BENCHES := model accuracy dropout psrr startup short powerup loop regulate quiescent loadstep
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON  ?= python3
 
 .PHONY: typical check test signoff blocks crossings psrr-transient loadsteps ripple psrr-curve \
-        loop-noload quiescent-line stopped-clock powerup-offset mismatch \
+        loop-noload quiescent-line stopped-clock powerup-offset mismatch short-startup \
         model-plots datasheet datasheet-check layout layout-plots clean
 
 #----------------------------------------------------------------------
@@ -96,6 +96,8 @@ blocks:
 	$(SIM) pump_ready --corner $(CORNERS) --out build/blocks/pump_ready
 	$(SIM) error_amp --corner $(CORNERS) --out build/blocks/error_amp
 	$(SIM) feedback_divider --corner $(CORNERS) --out build/blocks/feedback_divider
+	$(SIM) sense --corner $(CORNERS) --out build/blocks/sense
+	$(SIM) current_limit --corner $(CORNERS) --out build/blocks/current_limit
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges that the four corners leave out
@@ -141,6 +143,10 @@ stopped-clock:
 powerup-offset:
 	$(SIM) powerup_offset --corner $(CORNERS) --at high_range=0,1 --at loaded=0 \
 	    --at vref_offset=-5m,5m --out build/powerup_offset
+
+# enable with the output shorted from the start
+short-startup:
+	$(SIM) short_startup --corner $(CORNERS) --at high_range=0,1 --out build/short_startup
 
 mismatch:
 	$(SIM) loop --corner tt --at high_range=0,1 --at load_ma=0.1 --samples 24 --out build/mismatch_loop

@@ -167,7 +167,10 @@ beside a 10/0.5 um PMOS in its own well.
 ---------------
 
 One nfet_05v0_nvt instance, W = 16,000 um in 160 fingers of 100 um, L = 0.9 um,
-body on GND.
+body on GND. The load sense is one more finger of the same size (N = 160)
+with its gate on GATE and its source on VOUT, so that it has the pass
+device's VGS in every state, a short included, and its current is read on
+the drain side (section 1.7).
 
 1.6 Pump-ready detector
 -----------------------
@@ -195,6 +198,84 @@ the soft start starts again whenever VPUMP falls below the trip.
 The release sits 0.23 V or more below the pumped level at ss (2.96 V with
 65 uA) and the hysteresis is 0.18 to 0.19 V, inside the plan's window (trip
 about 2.55 V, release 2.8 V or less, 0.15 V or more between).
+
+1.7 Load sense and current limit
+--------------------------------
+
+The sense finger's current crosses R_S from VIN, eight res_high_po strips of
+5.73 x 12 um in parallel (94 Ohm at tt). R_REF, a 0.35 x 100 um strip of
+100 kOhm, carries 1 uA from one finger of the amplifier's bias diode, so the
+limit begins where the sense drop equals the reference drop (103 mV at tt),
+at a load of N I_REF R_REF / R_S. The strips of R_S keep the resistor heads,
+which have no temperature coefficient in the kit's model, about as small a
+share of R_S as of R_REF. One whole finger was chosen for the sense device
+because it is an exact copy of the array's unit; its 1.3 mA at the limit
+costs nothing at no load, where it carries 0.25 uA.
+
+The comparator runs from VPUMP on a 1 uA tail from IBIAS. SNS and REF drive
+an NMOS pair (20/2 um), and a PMOS mirror (8/4 um) returns the SNS side's
+current to the REF side's drain, so that the diode MPD there carries only the
+excess of the REF side, which is zero below the limit. MPO, 24 fingers of
+MPD's size, sources that excess into V1 (LIM), up to about 30 uA. Current
+into V1 raises G2 and lets the second stage's 45 uA sink pull GATE down
+through the Miller integrator, so the amplifier draws no more than its sink
+current from VPUMP while limiting. The limit settles where its current
+equals what the first stage pulls from V1 with FB at ground (the tail and
+the level shift's 2 uA), 20 to 50 mA above the onset.
+
+C_FF (0.8 pF) couples SNS onto the pair's tail. At the start of a short SNS
+falls by several hundred millivolts within a nanosecond, the tail follows,
+and MN2 conducts far more than its bias for some tens of nanoseconds, so MPO
+lifts V1 at once (section 2.20). For small signals C_FF moves both sides of
+the pair alike.
+
+The current_limit bench forces the sense current for loads of 0 to 400 mA
+into the block, with LIM held at 0.8 V and VPUMP at 2 VIN - 0.4 V. Its
+figures at each corner are given below.
+
+.. table:: Current limit bench
+   :name: table-limit
+
+   ==================================  ======  =======  ======  ======
+   Figure                              tt      ss_cold  ss_hot  ff_hot
+   ==================================  ======  =======  ======  ======
+   Onset, 0.1 uA into V1 (mA of load)  173.2   162.4    164.8   182.1
+   Into V1 at 50 mA (nA)               0.003   0.002    0.12    1.20
+   Into V1 at 100 mA (nA)              0.003   0.002    0.17    1.64
+   Most into V1 (uA)                   33.6    33.8     30.6    31.9
+   Current from VPUMP, no load (uA)    0.99    0.95     0.98    1.03
+   Current from VIN, no load (uA)      1.02    0.99     1.00    1.05
+   ==================================  ======  =======  ======  ======
+
+Over 30 mismatch samples the onset moved with a sigma of 11.5 mA at tt
+(153 to 198 mA), 8.9 mA at ss_hot and 10.4 mA at ff_hot (164 to 205 mA).
+The current into V1 at 100 mA stayed at 2.2 nA or less, 0.02 mV of input
+offset at the first stage's 110 uS, and the most the block gives ranged
+from 22 to 43 uA, above the first stage's 8 to 12 uA at every sample.
+
+The sense bench sets the gate for 200 mA at a VDS of 1.6 V and for 50 mA at
+0.1 V, where the pass device cannot carry the limit at VOUT 1.5 V, and
+prints the ratio of pass to sense current at VOUT of 0, 0.75 and 1.5 V. The
+ratio moves by less than 0.4 % over VOUT at each point, so each cell below
+gives the range over the three levels.
+
+.. table:: Sense bench, ratio of pass to sense current
+   :name: table-sense
+
+   ==============================  ===========  ===========  ===========  ===========
+   Figure                          tt           ss_cold      ss_hot       ff_hot
+   ==============================  ===========  ===========  ===========  ===========
+   200 mA, VDS 1.6 V               161.9        162.2        161.8        161.6
+   50 mA, VDS 0.1 V                199.0-199.4  200.0-200.6  210.1-210.5  197.3-197.6
+   R_S drop at 200 mA (mV)         116.2        128.2        139.4        105.2
+   R_S drop at 50 mA (mV)          23.6         26.0         26.8         21.5
+   ==============================  ===========  ===========  ===========  ===========
+
+At the limit the drop is 6 to 9 % of the pass device's VDS and the ratio is
+within 1.4 % of N. At a VDS of 0.1 V the drop takes a quarter of the sense
+device's VDS and the sense reads 19 to 24 % low; at 100 mA there
+(``--at i_dropout=100m``) the ratio is 246 at tt and 267 at ss_hot, 35 to
+40 % low, which an adaptive bias read from the same sense must allow for.
 
 2. Design failures met
 ======================
@@ -460,6 +541,38 @@ level with a time constant of about 1.4 us, the soft start's RC behind the
 late release of READY at 125 C, and the extracted amplifier left it just
 short at 12.5 us. The bench runs 14 us again, as before section 5's CPU
 work shortened it.
+
+2.20 The second stage restored GATE in a short
+---------------------------------------------
+
+The first limit had no C_FF. With the amplifier, the pass device and the
+limit on an ideal pumped rail behind 3.7 kOhm (tt, 1.2 V range), a short
+from 25 mA pulled GATE from 1.59 to 0.74 V through the pass device's
+gate-source capacitance, but the dip coupled through Cc onto V1 and G2, and
+the 200/1 um PMOS restored GATE within 50 ns. The pass device then carried
+1.6 A, and the limit could bring GATE down only at the sink's 45 uA on the
+gate's capacitance, about 1 V/us, so the current was still 1.1 A half a
+microsecond later. C_FF lifts V1 within a few nanoseconds of the short, and
+the first microsecond's peak fell to 0.64 A there. A larger C_FF lowered it
+little and drove G2 up to 0.6 V above VPUMP, which forward-biases the PMOS
+drains on G2; at 0.8 pF the short bench finds G2 at most 0.08 V above VPUMP.
+
+The same coupling acts while the limit brings the current down after the
+peak: SNS then rises, and C_FF takes its current from the tail, so the fall
+is slower than the sink alone would allow (about 0.6 A/us at ss_cold on the
+ideal rail). In the short bench the clock-period mean of the input current
+is within 2 % of its held value from 0.6 to 1.1 us after the short, at every
+corner and range.
+
+2.21 Output mirror with unequal fingers
+---------------------------------------
+
+A first output mirror had MPD as one 1 um finger and MPO as twelve 2 um
+fingers. At ss_cold it gave 12 uA into V1 at full imbalance instead of the
+24 uA its widths promise, barely above the first stage's 9 uA, and the
+current fell from its peak at a third of the rate of the other corners.
+MPO is now 24 fingers of MPD's own 1 um, and the block gives 31 to 34 uA
+at every corner.
 
 3. Whole-regulator records
 ==========================
@@ -768,6 +881,60 @@ keeps 1.9 to 6.2 dB at 10 MHz, with a peak near 4 MHz. The 1 kHz running
 point was not taken: one period of 1 kHz is 1 ms of the running pump, about
 four CPU-hours a run here; at 1 kHz the held curve and the model's running
 curve lie within 0.3 dB of their 10 Hz values at every corner.
+
+3.12 Output short
+-----------------
+
+The short bench starts from the preset state at 25 mA, shorts the output to
+ground through 0.1 Ohm from 2 to 12 us, and runs to 17 us with the 25 mA
+load still on. The held current is read as clock-period means of the input
+current from 2 us into the short to its end. The figures below come from
+``signoff sim`` at each corner on the extracted amplifier and divider, each
+cell giving the 1.2 V range, then the 1.5 V range.
+
+.. table:: Short bench, 1.2 V and 1.5 V range
+   :name: table-short
+
+   ==================================  ===========  ===========  ===========  ===========
+   Figure                              tt           ss_cold      ss_hot       ff_hot
+   ==================================  ===========  ===========  ===========  ===========
+   Held input current, least (mA)      206.4/206.4  184.9/184.9  206.5/206.5  231.6/231.6
+   Held input current, most (mA)       206.6/206.6  185.1/185.0  207.0/206.9  231.9/231.9
+   Peak to peak of the held (%)        0.11/0.10    0.11/0.06    0.23/0.21    0.13/0.14
+   Peak in the first 1 us (mA)         616/716      640/824      523/605      589/675
+   Least VPUMP in the short (V)        3.157/3.145  2.907/2.863  2.875/2.875  3.422/3.420
+   Most G2 above VPUMP (V)             -0.11/0.00   -0.09/0.06   -0.02/0.08   -0.15/-0.06
+   Settling after release (us)         0.97/1.24    1.30/1.64    1.09/1.41    0.71/0.92
+   Overshoot after release (%)         0.03/0.03    0.03/0.03    0.03/0.03    0.05/0.04
+   ==================================  ===========  ===========  ===========  ===========
+
+Every short row is met. The limit holds 185 to 232 mA, 130 to 300 mA being
+the window; the least VPUMP keeps 0.31 V above the detector's highest trip.
+Each run took 52 to 61 s of CPU, about 8.5 CPU-minutes for the eight runs
+and the typical row, and the planted fault's run adds one more minute. With R_REF drawn at a quarter of its length (the planted
+fault) the bench held 72.5 mA at tt in the 1.5 V range, and the
+short_typical row failed.
+
+``make short-startup`` enables the regulator with the output already
+shorted through 0.1 Ohm. At every corner and in both ranges READY rose once
+and stayed high, and the current was held at the short bench's level.
+
+.. table:: Start-up into a short, both ranges alike
+   :name: table-short-startup
+
+   ==================================  ======  =======  ======  ======
+   Figure                              tt      ss_cold  ss_hot  ff_hot
+   ==================================  ======  =======  ======  ======
+   Held input current (mA)             206.5   185.1    206.6   231.6
+   READY's rise after EN (us)          1.09    1.91     1.51    0.74
+   Least VPUMP after READY (V)         3.075   2.904    2.868   3.216
+   ==================================  ======  =======  ======  ======
+
+The block adds no offset and little current. At tt the regulate bench gave
+-0.358 % against -0.353 % without the block, and the accuracy bench -0.413
+to -0.315 % against -0.414 to -0.314 %. The no-load input current at 1.98 V
+(tt) rose by 2.9 uA, to 285.5 uA in the 1.2 V range and 293.7 uA in the
+1.5 V range, on the extracted core.
 
 4. Layout and extraction
 ========================

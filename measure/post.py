@@ -15,7 +15,7 @@ from measure.waveform import (JUNCTION_NODES, MeasureError, cycle_mean, dropout,
                               loop_margins, need, read_table,
                               read_values, rejection_db, settle_time,
                               settled_mean, signed_worst, overshoot_pct,
-                              tone_amplitude, undershoot)
+                              tone_amplitude, undershoot, window)
 
 # settled: the last span's mean moved no more than this share of nominal
 SETTLED_SHARE = 0.001
@@ -25,6 +25,8 @@ PUMP_SETTLED_SHARE = 0.02
 CLOCK_PERIOD = 50e-9
 # the specification's output accuracy, which a start-up must end inside
 FINAL_LIMIT_PCT = 2.5
+# the held current is judged from this long after the short begins
+LIMIT_SETTLE = 2e-6
 
 
 def nominal(high_range):
@@ -192,6 +194,43 @@ def ripple(folder):
         figure(f"ripple_{round(frequency / 1e6)}mhz_uv", 1e6 * amplitude)
 
 
+def short(folder):
+    values = read_values(os.path.join(folder, "short.txt"))
+    start, release, stop, span, high = need(values, "short", "release", "stop",
+                                            "span", "high_range")
+    wave = read_table(os.path.join(folder, "short.dat"),
+                      ["time", "v(vout)", "v(vpump)", "v(xdut.xamp.g2)", "i(vsupply)"])
+    time, vout, vpump = wave["time"], wave["v(vout)"], wave["v(vpump)"]
+    # the source's current is negative while it supplies
+    current = -wave["i(vsupply)"]
+
+    # held current: whole clock periods back from the release
+    periods = int(math.floor((release - start - LIMIT_SETTLE) / CLOCK_PERIOD + 1e-6))
+    if periods < 1:
+        raise MeasureError(f"short of {release - start:.3g} s leaves no clock period "
+                           f"after its first {LIMIT_SETTLE:g} s")
+    means = np.array([cycle_mean(time, current, release - index * CLOCK_PERIOD,
+                                 CLOCK_PERIOD, 1) for index in range(periods)])
+    held = means.mean()
+    if held <= 0:
+        raise MeasureError(f"mean input current {held:.4g} A in the short is not positive")
+    figure("current_low_ma", 1e3 * means.min())
+    figure("current_high_ma", 1e3 * means.max())
+    figure("oscillation_pct", 100 * (means.max() - means.min()) / held)
+
+    _, first = window(time, current, start, start + 1e-6)
+    figure("peak_ma", 1e3 * first.max())
+    _, pumped = window(time, vpump, start, release)
+    figure("vpump_min_v", pumped.min())
+    # the amplifier's PMOS drains on G2 sit in wells on VPUMP
+    figure("g2_above_vpump_v", np.max(wave["v(xdut.xamp.g2)"] - vpump))
+
+    # recovery after the release
+    final = final_level(time, vout, stop, span, high)
+    figure("settle_us", 1e6 * settle_time(time, vout, release, final, 0.02))
+    figure("overshoot_pct", overshoot_pct(time, vout, release, final))
+
+
 # nodes that every held-clock bench sets by .nodeset and must check
 HELD_NODES = ("vpump", "top1", "top2", "gate", "vout", "fb", "v1", "g2", "tail",
               "pwell", "nwell", "ready", "stage2", "ready_bar")
@@ -317,6 +356,7 @@ BENCHES = {
     "psrr_transient": psrr_transient,
     "psrr_curve": psrr_curve,
     "ripple": ripple,
+    "short": short,
 }
 
 

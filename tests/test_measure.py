@@ -468,6 +468,114 @@ def test_dropout_post(tmp_path, monkeypatch, capsys):
 
 
 #----------------------------------------------------------------------
+# Output short
+#----------------------------------------------------------------------
+
+def spike(time, at, height, width=20e-9):
+    return height * np.clip(1 - np.abs(time - at) / width, 0, None)
+
+
+def short_waves(order=0, final=1.2):
+    """A 10 us short from 2 us, held at 200 mA with 210 and 190 mA for a
+    microsecond each, and a clock-rate ripple that period means remove."""
+    time = np.linspace(0, 22e-6, 22001)
+    shorted = (time >= 2e-6) & (time < 12e-6)
+    high, low = (6e-6, 9e-6) if order == 0 else (9e-6, 6e-6)
+    held = 0.2 + 0.01 * ((time >= high) & (time < high + 1e-6))
+    held -= 0.01 * ((time >= low) & (time < low + 1e-6))
+    held += 0.05 * np.sin(2 * np.pi * 20e6 * time)
+    current = np.where(shorted, held, 0.025)
+    # 800 and 600 mA in the first microsecond; larger ones outside it
+    first, second = (2.3e-6, 2.7e-6) if order == 0 else (2.7e-6, 2.3e-6)
+    current += spike(time, first, 0.6) + spike(time, second, 0.4)
+    current += spike(time, 1e-6, 0.9) + spike(time, 3.5e-6, 0.75)
+
+    vpump = 3.2 - spike(time, 1e-6, 0.5, 100e-9) - spike(time, 15e-6, 0.6, 100e-9)
+    deep, shallow = (5e-6, 8e-6) if order == 0 else (8e-6, 5e-6)
+    vpump -= spike(time, deep, 0.3, 100e-9) + spike(time, shallow, 0.2, 100e-9)
+
+    # after the release: up to 3 % over in 1 us, then back with 1 us
+    after = time - 12e-6
+    recovery = np.where(after < 1e-6, 0.02 + (1.03 * final - 0.02) * after / 1e-6,
+                        final + 0.03 * final * np.exp(-(after - 1e-6) / 1e-6))
+    vout = np.where(time < 2e-6, final, np.where(shorted, 0.02, recovery))
+
+    # G2 above VPUMP by 0.15 V once and by 0.1 V once
+    early, late = (1.35, 1.3) if order == 0 else (1.3, 1.35)
+    g2 = vpump - 1.2 + spike(time, 2.05e-6, early) + spike(time, 12.5e-6, late)
+    # the source's current is negative while it supplies
+    return time, vout, vpump, g2, -current
+
+
+def write_short(folder, waves, text=None,
+                columns=("v(vout)", "v(vpump)", "v(xdut.xamp.g2)", "i(vsupply)")):
+    write_wave(folder, "short.dat", ["time"] + list(columns), waves)
+    (folder / "short.txt").write_text(
+        text or "short 2e-6\nrelease 12e-6\nstop 22e-6\nspan 1e-6\nhigh_range 0\n")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_short_post(tmp_path, monkeypatch, capsys, order):
+    write_short(tmp_path, short_waves(order))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(out["current_low_ma"]) == pytest.approx(190, abs=0.2)
+    assert float(out["current_high_ma"]) == pytest.approx(210, abs=0.2)
+    # 20 mA peak to peak over a mean of 200 mA
+    assert float(out["oscillation_pct"]) == pytest.approx(10, abs=0.1)
+    assert float(out["peak_ma"]) == pytest.approx(800, abs=1)
+    assert float(out["vpump_min_v"]) == pytest.approx(2.9, abs=1e-3)
+    assert float(out["g2_above_vpump_v"]) == pytest.approx(0.15, abs=1e-3)
+    assert float(out["vout_final_v"]) == pytest.approx(1.2, abs=1e-4)
+    # 1 us of rise, then ln(1.5) us until 3 % has fallen to 2 %
+    assert float(out["settle_us"]) == pytest.approx(1 + math.log(1.5), abs=0.01)
+    assert float(out["overshoot_pct"]) == pytest.approx(3, abs=0.01)
+
+
+@pytest.mark.parametrize("final, passes", [(1.2, True), (1.175, True), (1.165, False),
+                                           (1.5, False)])
+def test_short_final_level(tmp_path, monkeypatch, final, passes):
+    write_short(tmp_path, short_waves(final=final))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short"]) == (0 if passes else 1)
+
+
+def test_short_current_sign(tmp_path, monkeypatch):
+    time, vout, vpump, g2, supply = short_waves()
+    write_short(tmp_path, [time, vout, vpump, g2, -supply])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short"]) == 1
+
+
+@pytest.mark.parametrize("text", [
+    "short 2e-6\nstop 22e-6\nspan 1e-6\nhigh_range 0\n",
+    "short 2e-6\nrelease 3.9e-6\nstop 22e-6\nspan 1e-6\nhigh_range 0\n",
+    "short 2e-6\nrelease 12e-6\nstop 22e-6\nspan 1e-6\nhigh_range 2\n",
+    "short 2e-6\nrelease twelve\nstop 22e-6\nspan 1e-6\nhigh_range 0\n"])
+def test_short_missing_or_bad_values(tmp_path, monkeypatch, text):
+    write_short(tmp_path, short_waves(), text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short"]) == 1
+
+
+def test_short_missing_column(tmp_path, monkeypatch):
+    time, vout, _, g2, supply = short_waves()
+    write_short(tmp_path, [time, vout, g2, supply],
+                columns=("v(vout)", "v(xdut.xamp.g2)", "i(vsupply)"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short"]) == 1
+
+
+def test_short_garbled_data(tmp_path, monkeypatch):
+    write_short(tmp_path, short_waves())
+    with open(tmp_path / "short.dat", "a") as handle:
+        handle.write("2.2e-05 1.2 3.2 2.0 -0.025 extra\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short"]) == 1
+
+
+#----------------------------------------------------------------------
 # Held state and the running pump's VPUMP/VIN
 #----------------------------------------------------------------------
 

@@ -11,7 +11,7 @@ without a PMOS pass device or an external capacitor. The 0.6 V reference, a
 
 ## 1. Block diagram
 
-The top level, `circuits/dill_boost.spice`, wires six blocks, one a file in
+The top level, `circuits/dill_boost.spice`, wires seven blocks, one a file in
 `circuits/`.
 
 ```
@@ -33,7 +33,8 @@ The top level, `circuits/dill_boost.spice`, wires six blocks, one a file in
 | charge_pump | g5v0d10v5, nfet_05v0_nvt, cap_mim_m3_1 | cross-coupled doubler, flying capacitors 2 x 6.8 pF, reservoir 115 pF; precharge pair in a p-well on a lower-plate selector over a deep n-well on VIN; output pair's n-well on a selector of the higher plate and VPUMP; native VIN-to-VPUMP follower on while the amplifier is disabled |
 | pump_ready | res_high_po, g5v0d10v5, cap_mim_m3_1 | VPUMP divider compared with VREF, with hysteresis: READY rises at 2.71 to 2.74 V and falls at 2.53 to 2.55 V; READY low holds the amplifier disabled and restarts its soft start |
 | error_amp | g5v0d10v5, cap_mim_m3_1, res_high_po | PMOS pair and NMOS mirror, replica-biased resistive level shift that follows VPUMP whole, PMOS common source, Miller Cc and Rz; soft start on VREF; output pulled low when disabled |
-| pass_device | nfet_05v0_nvt | native NMOS, W = 16,000 um in 160 fingers, L = 0.9 um |
+| pass_device | nfet_05v0_nvt | native NMOS, W = 16,000 um in 160 fingers, L = 0.9 um; one more finger senses the load at 1/160, source on VOUT |
+| current_limit | res_high_po, g5v0d10v5, cap_mim_m3_1 | sense drop across 94 Ohm from VIN compared with 1 uA across 100 kOhm by an NMOS pair on VPUMP; above the limit it sources current into the amplifier's V1, which holds 185 to 232 mA in a short |
 | feedback_divider | res_high_po, g5v0d10v5 | 37.5 kOhm string, taps at 0.5 and 0.4 of SENSE picked by switches driven from the VPUMP domain |
 
 ## 2. Pins
@@ -170,6 +171,7 @@ points, into `doc/psrr_curve.png`), `make ripple` (output ripple at 50 mA),
 quiescent-line` (no-load input current at 1.65, 1.8 and 1.98 V), `make
 stopped-clock` (the clock held while enabled), `make powerup-offset`
 (power-up with the amplifier's offset forced to plus and minus 5 mV), `make
+short-startup` (enable with the output shorted), `make
 mismatch` (phase margin at 0.1 mA and PSRR over 24 mismatch samples), `make
 loadsteps` (the load step at every corner and range), `make model-plots` (the
 model's PSRR and DC error plots in `doc/`) and `make layout-plots` (the
