@@ -574,6 +574,23 @@ current fell from its peak at a third of the rate of the other corners.
 MPO is now 24 fingers of MPD's own 1 um, and the block gives 31 to 34 uA
 at every corner.
 
+2.22 Held operating point slowed by the comparator
+--------------------------------------------------
+
+The loop bench at tt (1.2 V range, 0.1 mA) took 24.6 s of CPU with the
+limit against 16.4 s without it, at the same figures (phase margin 84.64
+against 84.71 degrees), and the psrr bench about a third more at tt. The time goes
+to the held operating points after each phase: Newton needs about 6,600
+iterations there with the comparator in place, against 24 with the sense and
+reference resistors alone, and each AC analysis repeats it. The preset file's
+initial condition on VPUMP (2 VIN - 0.3 V) stays in force for these
+operating points while the held-clock file pins VPUMP at its transient value
+through 1 mOhm, and the comparator's small currents on VPUMP then fail the
+convergence test. In a copy of the loop deck without that initial condition
+the first held operating point converged in 26 iterations with the
+comparator. The held-clock benches are unchanged so far, so the loop, psrr
+and model benches cost more CPU than the table of section 5 gives.
+
 3. Whole-regulator records
 ==========================
 
