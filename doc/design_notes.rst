@@ -585,8 +585,8 @@ iterations there with the comparator in place, against 24 with the sense and
 reference resistors alone, and each AC analysis repeats it. The preset file's
 initial condition on VPUMP (2 VIN - 0.3 V) stays in force for these
 operating points while the held-clock file pins VPUMP at its transient value
-through 1 mOhm, and the comparator's small currents on VPUMP then fail the
-convergence test. In a copy of the loop deck without that initial condition
+through 1 mOhm, and with the comparator's devices on VPUMP Newton no longer
+settles quickly between the two. In a copy of the loop deck without that initial condition
 the first held operating point converged in 26 iterations with the
 comparator. The held-clock benches are unchanged so far, so the loop, psrr
 and model benches cost more CPU than the table of section 5 gives.
