@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/dill_boost.toml
 SIM     := signoff sim $(CONFIG)
-BENCHES := model accuracy dropout psrr startup powerup loop regulate quiescent loadstep
+BENCHES := model accuracy dropout psrr startup short powerup loop regulate quiescent loadstep
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 
 # The kit's magicrc reads PDK_ROOT from the environment.
@@ -31,7 +31,7 @@ $(VENV)/ready:
 venv: $(VENV)/ready
 
 .PHONY: venv typical check test signoff blocks crossings psrr-transient loadsteps ripple psrr-curve \
-        loop-noload quiescent-line stopped-clock powerup-offset mismatch \
+        loop-noload quiescent-line stopped-clock powerup-offset mismatch short-startup \
         model-plots datasheet datasheet-check layout layout-plots clean
 
 #----------------------------------------------------------------------
@@ -119,6 +119,8 @@ blocks: venv layout
 	$(SIM) pump_ready --corner $(CORNERS) --out build/blocks/pump_ready
 	$(SIM) error_amp --schematic --corner $(CORNERS) --out build/blocks/error_amp
 	$(SIM) feedback_divider --corner $(CORNERS) --out build/blocks/feedback_divider
+	$(SIM) sense --corner $(CORNERS) --out build/blocks/sense
+	$(SIM) current_limit --corner $(CORNERS) --out build/blocks/current_limit
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges that the four corners leave out
@@ -164,6 +166,10 @@ stopped-clock: venv layout
 powerup-offset: venv layout
 	$(SIM) powerup_offset --corner $(CORNERS) --at high_range=0,1 --at loaded=0 \
 	    --at vref_offset=-5m,5m --out build/powerup_offset
+
+# enable with the output shorted from the start
+short-startup: venv layout
+	$(SIM) short_startup --corner $(CORNERS) --at high_range=0,1 --out build/short_startup
 
 # PSRR also at its worst corner and range
 mismatch: venv layout
