@@ -52,17 +52,25 @@ ltop2    top2_node    xdut.xpump.t2  {hold_l}
 *---------------------------------------------------------------------
 * Every other node that Newton needs is set from the transient too.
 .param gate_hold=0 vout_hold=0 v1_hold=0 g2_hold=0 tail_hold=0 fb_hold=0
+.param limit_a_hold=0 limit_b_hold=0 limit_tail_hold=0
 .param pwell_hold=0 nwell_hold={vdd} ready_hold=0 stage2_hold=0 ready_bar_hold=0
 .param pump_drive=0 drive_c=1f
-.options itl1=2000
+* With the current limit's comparator in, Newton alone did not reach the
+* held point in 2000 iterations, which then cost more than the AC. The
+* plates and VPUMP are pinned, so gmin stepping keeps the held state, and
+* the 20 mV check confirms it.
+.options itl1=100
 .nodeset v(xdut.gate)={gate_hold} v(vout)={vout_hold} v(xdut.fb)={fb_hold}
 .nodeset v(xdut.lim)={v1_hold} v(xdut.xamp.g2)={g2_hold} v(xdut.xamp.tail)={tail_hold}
+* the current limit's comparator, idle below the limit with DB near VPUMP
+.nodeset v(xdut.xlimit.da)={limit_a_hold} v(xdut.xlimit.db)={limit_b_hold} v(xdut.xlimit.tail)={limit_tail_hold}
 .nodeset v(xdut.xpump.pwell)={pwell_hold} v(xdut.xpump.nwell)={nwell_hold}
 * the detector's latch holds READY high
 .nodeset v(xdut.ready)={ready_hold} v(xdut.xready.stage2)={stage2_hold} v(xdut.xready.ready_bar)={ready_bar_hold}
 
 .control
 save vin vpump vout xdut.xpump.t1 xdut.xpump.t2 xdut.gate xdut.fb xdut.lim xdut.xamp.g2 xdut.xamp.tail
+save xdut.xlimit.da xdut.xlimit.db xdut.xlimit.tail
 save xdut.xpump.pwell xdut.xpump.nwell xdut.ready xdut.xready.stage2 xdut.xready.ready_bar
 set wr_singlescale
 set wr_vecnames
@@ -126,6 +134,15 @@ foreach high 1 0
   let value = v(xdut.xamp.tail)[last]
   echo "tran_tail $&value" >> held_{$phase}.txt
   set tail_held = "$&value"
+  let value = v(xdut.xlimit.da)[last]
+  echo "tran_limit_a $&value" >> held_{$phase}.txt
+  set limit_a_held = "$&value"
+  let value = v(xdut.xlimit.db)[last]
+  echo "tran_limit_b $&value" >> held_{$phase}.txt
+  set limit_b_held = "$&value"
+  let value = v(xdut.xlimit.tail)[last]
+  echo "tran_limit_tail $&value" >> held_{$phase}.txt
+  set limit_tail_held = "$&value"
   let value = v(xdut.xpump.pwell)[last]
   echo "tran_pwell $&value" >> held_{$phase}.txt
   set pwell_held = "$&value"
@@ -190,6 +207,9 @@ foreach high 1 0
   alterparam v1_hold = $v1_held
   alterparam g2_hold = $g2_held
   alterparam tail_hold = $tail_held
+  alterparam limit_a_hold = $limit_a_held
+  alterparam limit_b_hold = $limit_b_held
+  alterparam limit_tail_hold = $limit_tail_held
   alterparam pwell_hold = $pwell_held
   alterparam nwell_hold = $nwell_held
   alterparam ready_hold = $ready_held
@@ -215,6 +235,12 @@ foreach high 1 0
   echo "op_g2 $&value" >> held_{$phase}.txt
   let value = v(xdut.xamp.tail)
   echo "op_tail $&value" >> held_{$phase}.txt
+  let value = v(xdut.xlimit.da)
+  echo "op_limit_a $&value" >> held_{$phase}.txt
+  let value = v(xdut.xlimit.db)
+  echo "op_limit_b $&value" >> held_{$phase}.txt
+  let value = v(xdut.xlimit.tail)
+  echo "op_limit_tail $&value" >> held_{$phase}.txt
   let value = v(xdut.xpump.pwell)
   echo "op_pwell $&value" >> held_{$phase}.txt
   let value = v(xdut.xpump.nwell)

@@ -291,7 +291,8 @@ def short(folder):
 
 # nodes that every held-clock bench sets by .nodeset and must check
 HELD_NODES = ("vpump", "top1", "top2", "gate", "vout", "fb", "v1", "g2", "tail",
-              "pwell", "nwell", "ready", "stage2", "ready_bar")
+              "limit_a", "limit_b", "limit_tail", "pwell", "nwell", "ready", "stage2",
+              "ready_bar")
 
 
 def held_state(path):

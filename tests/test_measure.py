@@ -369,8 +369,9 @@ def test_accuracy_missing_or_bad_run(tmp_path, monkeypatch, run):
 
 
 HELD_STATE = {"vpump": 3.2, "top1": 3.205, "top2": 1.8, "gate": 2.1, "vout": 1.5,
-              "fb": 0.6, "v1": 0.9, "g2": 2.2, "tail": 1.6, "pwell": 1.7,
-              "nwell": 3.2, "ready": 3.2, "stage2": 3.2, "ready_bar": 0.0}
+              "fb": 0.6, "v1": 0.9, "g2": 2.2, "tail": 1.6, "limit_a": 2.1,
+              "limit_b": 3.19, "limit_tail": 0.75, "pwell": 1.7, "nwell": 3.2,
+              "ready": 3.2, "stage2": 3.2, "ready_bar": 0.0}
 
 
 def write_state(folder, phase, operating=None, skip=()):
