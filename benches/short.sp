@@ -4,7 +4,7 @@
 .param preset_vin={vdd}
 
 *--- timing
-.param t_short=2u t_release=12u t_stop=17u span=1u
+.param t_short=2u t_release=12u t_stop=18u span=1u
 .csparam t_short={t_short} t_release={t_release} t_stop={t_stop} span={span}
 .csparam high_range={high_range}
 

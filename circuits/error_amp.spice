@@ -85,7 +85,7 @@ xmpls   G2     LSP    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=6    l=6   n
 xmnls   V1     REPN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=6   nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * The switch opens R_LS when disabled, because G2 is then held at VPUMP
-* and V1 at GND. It matches the switch in series with R_REP.
+* and V1 on the mirror's gate. It matches the switch in series with R_REP.
 xmpsls  G2     ENHB   LST    VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=0.5 nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
 xrls1   LST    LS1    GND   sky130_fd_pr__res_high_po_0p35  l=142
 xrls2   LS1    LS2    GND   sky130_fd_pr__res_high_po_0p35  l=142
@@ -136,7 +136,10 @@ xmpoff3 G2     ENH    VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  
 * dummy load of the pump-ready handover mirror it while not ready.
 xmnoff1 IBIAS  SHDN   GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmnoff2 REPN   ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmnoff3 V1     ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* V1 rests on the mirror's gate, its running level, while disabled: pulled
+* to ground it rose 0.6 V after release and kicked the VREF pin through the
+* pair's gate-drain capacitance.
+xmnoff3 V1     ENB    MIR    GND    sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * gate pull-down
 xmnoff4 OUT    ENB    GND    GND    sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58

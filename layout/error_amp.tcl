@@ -205,7 +205,7 @@ load error_amp_draft -force
 set nmos_out {
     {xmn3    n 5 2   18 GND   OUT    IBIAS}
     {xmnoff4 n 4 0.5 1  OUT   GND    ENB}
-    {xmnoff3 n 1 0.5 1  V1    GND    ENB}
+    {xmnoff3 n 1 0.5 1  V1    MIR    ENB}
     {xmnoff2 n 1 0.5 1  REPN  GND    ENB}
     {xmnoff1 n 1 0.5 1  IBIAS GND    SHDN}
     {xmnss   n 1 0.5 1  REFSS GND    ENB}
@@ -269,7 +269,7 @@ set pmos_pair {
 }
 
 set y 7.0
-lassign [row $y $nmos_out {OUT V1 REPN IBIAS REFSS BDEG PBIAS SSB GND} {IBIAS ENB SHDN} p] y - r1
+lassign [row $y $nmos_out {OUT V1 MIR REPN IBIAS REFSS BDEG PBIAS SSB GND} {IBIAS ENB SHDN} p] y - r1
 lassign [row $y $nmos_mirror {MIR V1 GND} {MIR} p] y - r2
 lassign [row $y $nmos_replica {REPN LSP V1 GND} {REPN} p] y - r3
 

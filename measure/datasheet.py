@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.post import junction_table, run_figures
-from measure.waveform import MeasureError, read_table
+from measure.post import CLOCK_PERIOD, junction_table, run_figures
+from measure.waveform import MeasureError, cycle_mean, read_table
 from model.regulator import LOAD_RANGE, VIN_RANGE, ModelError, Regulator
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -413,6 +413,35 @@ def plots(found, folder, out, netlists):
         axes.legend(fontsize=6)
         save(figure, f"datasheet_{bench}.png", run_caption)
 
+    # output short: input current as clock-period means, and the output
+    figure, (current_axes, output_axes) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for corner in CORNERS:
+        path = run_folder(folder, "short", f"{corner}_high_range_1")
+        wave = read_table(str(path / "short.dat"), ["time", "v(vout)", "i(vsupply)"])
+        time, current = period_means(wave["time"], -wave["i(vsupply)"])
+        current_axes.plot(time * 1e6, current * 1e3, color=COLOURS[corner], label=corner)
+        output_axes.plot(wave["time"] * 1e6, wave["v(vout)"], color=COLOURS[corner],
+                         label=corner)
+    current_axes.set_title("Output shorted through 0.1 Ohm for 10 us from 25 mA, "
+                           "1.5 V range", fontsize=9)
+    current_axes.set_ylabel("Input current (mA)")
+    output_axes.set_ylabel("VOUT (V)")
+    output_axes.set_xlabel("Time (us)")
+    for panel in (current_axes, output_axes):
+        panel.grid(True, linewidth=0.3)
+    current_axes.legend(fontsize=6)
+    save(figure, "datasheet_short.png", run_caption + ", input current as clock-period means")
+
+
+def period_means(time, values):
+    """A waveform averaged over each whole clock period from its start."""
+    count = int(np.floor((time[-1] - time[0]) / CLOCK_PERIOD + 1e-6))
+    if count < 1:
+        raise DatasheetError("waveform shorter than one clock period")
+    ends = np.minimum(time[0] + CLOCK_PERIOD * np.arange(1, count + 1), time[-1])
+    means = [cycle_mean(time, values, end, CLOCK_PERIOD, 1) for end in ends]
+    return ends - CLOCK_PERIOD / 2, np.array(means)
+
 
 def corner_vin(corner):
     return {"tt": 1.80, "ss_cold": 1.65, "ss_hot": 1.65, "ff_hot": 1.98}[corner]
@@ -469,6 +498,8 @@ def datasheet(rows, figures, found, rest, pending):
         "device's gate is driven above the input by a two-stage Miller error amplifier",
         "that runs from an on-chip charge-pump doubler (VPUMP, about twice VIN). The",
         "0.6 V reference, a 2 uA bias current and a 20 MHz clock come from outside.",
+        "One more finger of the pass device senses the load, and a current limit",
+        "referred to the bias current holds a short of the output without a hiccup.",
         "",
         "::",
         "",
@@ -476,8 +507,10 @@ def datasheet(rows, figures, found, rest, pending):
         "    EN  ─►   │                        │                  │ READY",
         "    SEL ─►   │ ENH, ENB, SELH         ▼                  ▼",
         "             ├──────────────────► error_amp ◄── VREF, IBIAS",
-        "             │                        │ GATE",
-        "             │      VIN ──────────► pass_device ──► VOUT (200 pF, load)",
+        "             │                      ▲ │ GATE",
+        "             │        current_limit ┘ │ (V1)",
+        "             │                ▲ SNS   ▼",
+        "             │      VIN ──────┴───► pass_device ──► VOUT (200 pF, load)",
         "             ▼                                        │",
         "      feedback_divider ◄──────── SENSE (tied to VOUT) ┘",
         "             │ FB ─────────────► error_amp (INN)",
@@ -564,6 +597,12 @@ def datasheet(rows, figures, found, rest, pending):
         ".. figure:: datasheet_loadstep.png",
         "",
         "   Load step from 10 to 50 mA with 1 us edges at each corner (ngspice).",
+        "",
+        ".. figure:: datasheet_short.png",
+        "",
+        "   Output short and its release at each corner: the current limit holds",
+        "   the input current, and the output recovers without a new start-up",
+        "   (ngspice).",
         "",
         ".. figure:: datasheet_noise.png",
         "",

@@ -135,3 +135,33 @@ def test_ripple_window_without_a_period_fails(tmp_path):
     (tmp_path / "ripple.txt").write_text("start 0\nstop 1e-08\n")
     with pytest.raises(MeasureError):
         post.run_figures("ripple", tmp_path)
+
+
+#----------------------------------------------------------------------
+# Short plot
+#----------------------------------------------------------------------
+
+def test_period_means_remove_the_clock():
+    period = post.CLOCK_PERIOD
+    time = np.arange(0, 1e-6 + 1e-12, period / 100)
+    # 0.2 A held, with a clock-rate swing of 0.5 A that averages out
+    current = 0.2 + 0.5 * np.sign(np.sin(2 * np.pi * time / period + 0.1))
+    centres, means = datasheet.period_means(time, current)
+    assert len(means) == 20
+    assert centres[0] == pytest.approx(period / 2)
+    assert np.allclose(means, 0.2, atol=0.02)
+
+
+def test_period_means_follow_a_step():
+    period = post.CLOCK_PERIOD
+    time = np.arange(0, 4 * period + 1e-12, period / 100)
+    current = np.where(time < 2 * period, 0.025, 0.2)
+    _, means = datasheet.period_means(time, current)
+    assert means[0] == pytest.approx(0.025, rel=1e-3)
+    assert means[-1] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_period_means_shorter_than_a_period_fail():
+    time = np.linspace(0, post.CLOCK_PERIOD / 2, 11)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.period_means(time, np.ones_like(time))

@@ -6,8 +6,10 @@ to 125 C, with 200 pF on chip at the load. The pass device is a native 5 V
 NMOS source follower. Its gate is driven above the input rail by a two-stage
 Miller error amplifier that runs from an on-chip charge-pump doubler (VPUMP,
 about twice VIN), so the regulator holds 50 mA within 150 mV of its input
-without a PMOS pass device or an external capacitor. The 0.6 V reference, a
-2 uA bias current and a 20 MHz clock come from outside the IP.
+without a PMOS pass device or an external capacitor. One more finger of the
+pass device senses the load, and a current limit referred to the bias
+current holds a short of the output. The 0.6 V reference, a 2 uA bias
+current and a 20 MHz clock come from outside the IP.
 
 ## 1. Block diagram
 
@@ -20,8 +22,10 @@ The top level, `circuits/dill_boost.spice`, wires seven blocks, one a file in
  SEL ──►  drivers, shifters ◄──READY── pump_ready ◄───┘              │          │
             │  ENB (pump's VIN-to-VPUMP switch, wells)               │          │
             │  ENH, ENB ──────────────────────────────────────► error_amp ◄── VREF, IBIAS
-            │ SELH, SELHB                                            │ GATE
-            │                      VIN ──────────────────────► pass_device ──► VOUT ──► load, 200 pF
+            │ SELH, SELHB                                      V1 ▲  │ GATE
+            │                                   current_limit ────┘  │
+            │                                         ▲ SNS          ▼
+            │                      VIN ───────────────┴──────► pass_device ──► VOUT ──► load, 200 pF
             ▼                                                                  │
       feedback_divider ◄──────────────────────────── SENSE (tied to VOUT at the load)
             │ FB ────────────────────────────────────────► error_amp (INN)
