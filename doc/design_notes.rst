@@ -13,8 +13,8 @@ simulated from their extracted layout (section 4); in the other blocks
 routing is represented by capacitors marked as wire estimates. The figures in
 this section come from the block benches in
 ``benches/blocks``, run by ``make blocks`` on the schematics of commit
-31a1d4a; the whole-regulator figures are in section 3 and in the README's
-results table.
+31a1d4a except where a table names a later one; the whole-regulator figures
+are in section 3 and in the README's results table.
 
 1.1 Clock generator
 -------------------
@@ -118,33 +118,36 @@ PMOS over a 90/2 um sink of 45 uA. The level shift is R_LS carrying about
 C_LS of 2.7 pF across it. R_LS is 21 % above R_REP, and C_REP (45 x 45 um, on
 the replica's diode node) gives the replica current the zero of R_LS C_LS, so
 that the shift follows the running pump's 2 VIN whole at 10 kHz (section
-2.8). Cc is 4.6 pF and Rz 20 kOhm. In the soft start a 2 uA copy of the
-bias current ramps REFSS across 6.7 pF at about 0.3 V/us, and a third input
-device (25/2 um) beside the pair follows it until it passes VREF. ENB holds
-REFSS at ground. The tail branch is source-degenerated so that its current
-rises about 25 % from -40 to 125 C. The bias, the tail and the soft-start
-source run whenever EN is high, and only the level shift, the replica and
-the second stage wait for READY (section 2.20). While EN is high and READY
-low the amplifier draws 10.1 to 14.4 uA from VPUMP.
+2.8). Cc is 4.6 pF and Rz 20 kOhm. In the soft start a 0.75 uA copy of
+IBIAS, flat over temperature, ramps REFSS across 6.7 pF at 0.10 to
+0.13 V/us, and a third input device (25/2 um) beside the pair follows it
+until it passes VREF, so the VREF pin drives only gates (section 2.25). ENB
+holds REFSS at ground and V1 on the mirror's gate. The tail branch is
+source-degenerated so that its current rises about 25 % from -40 to 125 C.
+The bias, the tail and the soft-start source run whenever EN is high, and
+only the level shift, the replica and the second stage wait for READY
+(section 2.20).
 
 The error_amp bench closes the loop through the real pass device at 25 mA in
-the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V.
+the 1.5 V range, with VPUMP from a source at 2 VIN - 0.35 V. The table
+comes from ``make blocks`` on commit 60787ae.
 
 .. table:: Error amplifier bench, 1.5 V range, 25 mA
    :name: table-amp
 
-   =========================  ======  =======  ======  ======
-   Figure                     tt      ss_cold  ss_hot  ff_hot
-   =========================  ======  =======  ======  ======
-   DC gain (dB)               86.3    85.2     82.0    83.9
-   Loop UGF (MHz)             0.92    0.79     0.55    0.96
-   Loop phase margin (deg)    105.4   109.3    102.1   98.7
-   gm2 (uS)                   714     858      588     569
-   V1 margin, low (mV)        575     706      422     415
-   V1 margin, high (mV)       749     844      688     603
-   Systematic offset (mV)     -1.90   -1.63    -2.61   -2.63
-   Current from VPUMP (uA)    62.1    59.7     63.3    66.5
-   =========================  ======  =======  ======  ======
+   ==================================  ======  =======  ======  ======
+   Figure                              tt      ss_cold  ss_hot  ff_hot
+   ==================================  ======  =======  ======  ======
+   DC gain (dB)                        86.3    85.2     82.0    83.9
+   Loop UGF (MHz)                      0.96    0.82     0.58    1.02
+   Loop phase margin (deg)             105.5   109.6    102.5   98.5
+   gm2 (uS)                            714     858      588     569
+   V1 margin, low (mV)                 575     706      422     415
+   V1 margin, high (mV)                749     844      688     603
+   Systematic offset (mV)              -1.90   -1.63    -2.61   -2.63
+   Current from VPUMP (uA)             63.2    60.7     64.3    67.6
+   Waiting for READY, from VPUMP (uA)  11.9    10.2     12.6    14.0
+   ==================================  ======  =======  ======  ======
 
 The systematic offset is the cost of R_LS above R_REP; it is inside the
 accuracy rows with their mismatch (section 3 and the README).
@@ -205,7 +208,7 @@ its loop closed through the pass device and the divider in the 1.2 V range.
 Two more detectors are held below the trip, one with the amplifier's bias
 diode fed and one with it shorted as SHDN does, and the difference of their
 currents is the dummy load. The table gives the near-static levels and the
-currents from VPUMP, from ``make blocks`` on commit bb57b27 with the
+currents from VPUMP, from ``make blocks`` on commit 60787ae with the
 amplifier extracted. The load change at release is the load after it less
 the load before it, detector and amplifier together.
 
@@ -215,19 +218,19 @@ the load before it, detector and amplifier together.
    =====================================  ======  =======  ======  ======
    Figure                                 tt      ss_cold  ss_hot  ff_hot
    =====================================  ======  =======  ======  ======
-   Release (V)                            2.728   2.738    2.717   2.712
-   Trip (V)                               2.538   2.547    2.522   2.526
-   Detector, READY high (uA)              1.69    1.72     1.38    1.74
+   Release (V)                            2.727   2.738    2.717   2.712
+   Trip (V)                               2.539   2.547    2.522   2.526
+   Detector, READY high (uA)              1.69    1.71     1.38    1.74
    Dummy load at 2.45 V (uA)              50.5    51.5     51.4    50.0
-   Amplifier waiting for READY (uA)       12.0    10.1     13.0    14.4
-   Amplifier after release (uA)           60.7    61.1     63.2    62.8
-   Load change at release (uA)            -2.1    -1.0     -1.5    -1.9
+   Amplifier waiting for READY (uA)       11.8    10.2     12.6    13.9
+   Amplifier after release (uA)           62.2    61.2     64.8    64.6
+   Load change at release (uA)            -0.5    -0.9     +0.4    +0.5
    =====================================  ======  =======  ======  ======
 
 Attached, the amplifier moves the release up by 2 to 3 mV and the trip down
 by 3 to 4 mV against the detector alone (2.725, 2.735, 2.715 and 2.710 V;
-2.542, 2.550, 2.525 and 2.529 V). The load falls slightly at release, so
-VPUMP rises by up to 8 mV on the pump's 3.7 kOhm. The detector's own current
+2.542, 2.550, 2.525 and 2.529 V). The load changes by less than 1 uA at
+release, under 4 mV of VPUMP on the pump's 3.7 kOhm. The detector's own current
 with READY high is unchanged to 0.01 uA, so the dummy draws nothing then.
 
 The release sits 0.23 V or more below the pumped level at ss (2.96 V with
@@ -261,12 +264,13 @@ the level shift's 2 uA), 20 to 50 mA above the onset.
 C_FF (0.8 pF) couples SNS onto the pair's tail. At the start of a short SNS
 falls by several hundred millivolts within a nanosecond, the tail follows,
 and MN2 conducts far more than its bias for some tens of nanoseconds, so MPO
-lifts V1 at once (section 2.20). For small signals C_FF moves both sides of
+lifts V1 at once (section 2.22). For small signals C_FF moves both sides of
 the pair alike.
 
 The current_limit bench forces the sense current for loads of 0 to 400 mA
 into the block, with LIM held at 0.8 V and VPUMP at 2 VIN - 0.4 V. Its
-figures at each corner are given below.
+figures at each corner, from ``make blocks`` on commit ce37fca, are given
+below.
 
 .. table:: Current limit bench
    :name: table-limit
@@ -597,10 +601,11 @@ amplifier now draws while it waits (section 1.6).
 On commit bb57b27, with the amplifier extracted, the average over the
 microsecond after READY then fell to 0.8 to 1.1 mV at tt, 0.15 mV at
 ss_cold, 0.65 mV at ss_hot and 1.7 to 2.0 mV at ff_hot. What remains is the
-soft start itself: the tail follows REFSS from 1.1 to 1.59 V, and about
-0.55 pF of gate-to-well capacitance draws 0.1 to 0.3 uA from the pin for 1
-to 2 us. The vref_move row holds this to 1 mV and is open (the pending
-list).
+soft start itself, which section 2.25 takes up. The step at EN remains: as
+the tail charges from about 0.4 to 1.2 V within 0.3 us of EN, VREF at the
+pin kicks by 16 to 33 mV for about 0.1 us (ff_hot and ss_cold). READY is
+still low then, since VPUMP has not reached the release (1.7 V at ss_cold,
+2.6 V at ff_hot), and no row reads the kick.
 
 2.21 The held-clock transient stalled at its first clock edge
 -------------------------------------------------------------
@@ -631,8 +636,8 @@ gain that was not measured now end the run with an error status before the
 held operating point. ngspice's measures still print a value over a window
 past the end of a stopped transient (0, or the mean of what ran).
 
-2.20 The second stage restored GATE in a short
----------------------------------------------
+2.22 The second stage restored GATE in a short
+----------------------------------------------
 
 The first limit had no C_FF. With the amplifier, the pass device and the
 limit on an ideal pumped rail behind 3.7 kOhm (tt, 1.2 V range), a short
@@ -653,7 +658,7 @@ ideal rail). In the short bench the clock-period mean of the input current
 is within 2 % of its held value from 0.6 to 1.1 us after the short, at every
 corner and range.
 
-2.21 Output mirror with unequal fingers
+2.23 Output mirror with unequal fingers
 ---------------------------------------
 
 A first output mirror had MPD as one 1 um finger and MPO as twelve 2 um
@@ -663,22 +668,72 @@ current fell from its peak at a third of the rate of the other corners.
 MPO is now 24 fingers of MPD's own 1 um, and the block gives 31 to 34 uA
 at every corner.
 
-2.22 Held operating point slowed by the comparator
+2.24 Held operating point slowed by the comparator
 --------------------------------------------------
 
 The loop bench at tt (1.2 V range, 0.1 mA) took 24.6 s of CPU with the
 limit against 16.4 s without it, at the same figures (phase margin 84.64
-against 84.71 degrees), and the psrr bench about a third more at tt. The time goes
-to the held operating points after each phase: Newton needs about 6,600
-iterations there with the comparator in place, against 24 with the sense and
-reference resistors alone, and each AC analysis repeats it. The preset file's
-initial condition on VPUMP (2 VIN - 0.3 V) stays in force for these
-operating points while the held-clock file pins VPUMP at its transient value
-through 1 mOhm, and with the comparator's devices on VPUMP Newton no longer
-settles quickly between the two. In a copy of the loop deck without that initial condition
-the first held operating point converged in 26 iterations with the
-comparator. The held-clock benches are unchanged so far, so the loop, psrr
-and model benches cost more CPU than the table of section 5 gives.
+against 84.71 degrees), and the psrr bench about a third more. ngspice's
+iteration counts placed the time in the operating points: about 6,600
+Newton iterations for the transient's first point and 3,400 for each held
+point and each AC analysis's, against a few dozen without the comparator.
+Newton ran its 2000 allowed iterations on each held point and then fell
+back to gmin stepping, which converged. With MPTH replaced by a resistor
+in a copy the held point converged in 24 iterations, so the comparator's
+current-subtracting node DB is the one Newton struggles with. The held-clock
+file now sets DA, DB and the comparator's tail by nodeset from the
+transient, checks them with the other nodes against the operating point,
+and lets Newton hand over to gmin stepping after 100 iterations. The held
+point then takes about 1,450 iterations and the loop bench's whole deck a
+quarter fewer, with its phase margin at tt unchanged (84.717 degrees).
+Gmin stepping drops the nodesets, but the plates and VPUMP are pinned
+(section 2.9) and the 20 mV check passed in every run.
+
+2.25 The reference pin during the soft-start ramp
+-------------------------------------------------
+
+With the tail's step moved to EN (section 2.20), VREF still stood 0.8 to
+2.0 mV high over the microsecond after READY at tt and ff_hot, against the
+1 mV of the vref_move row. The pair's tail follows the soft start from
+about 1.0 to 1.4 V, and the VREF device's gate-to-well capacitance, 0.6 to
+0.8 pF at ff_hot and about 0.1 pF at ss_cold, takes its charge from the pin.
+The ramp current, a copy of PBIAS, also rose 25 % with temperature. It is
+now 0.75 uA from a copy of IBIAS, flat over temperature, so REFSS rises at
+0.10 to 0.13 V/us (``doc/attempts/vref_2_slow_flat_ramp.rst``). That left
+1.08 mV at ff_hot with the amplifier extracted. Read in 0.2 us windows,
+VREF stood about 1.0 mV high while V1 rose from 0.05 to 0.65 V after
+release, and 0.6 mV once V1 had settled: V1 had been held at ground while
+the amplifier waited, and its rise coupled through the VREF device's
+gate-drain capacitance. V1 now rests on the mirror's gate MIR, its running
+level (``doc/attempts/vref_3_v1_rests_on_the_mirror.rst``), and the worst
+figure is 0.83 mV (ff_hot, 1.2 V range, no load). The slower ramp costs
+start-up time: settling from enable at ss_cold went from 5.3 to 5.6 us to
+8.5 us, and from the end of a power-up ramp to 8.4 us, inside the 10 us of
+the start-up limit, so the ramp cannot slow much further.
+
+2.26 The pump gain's settling check in one mismatch sample
+----------------------------------------------------------
+
+Once every mismatch sample at ss_hot ran (section 2.21), sample 4 was
+refused by the psrr bench's own check: over the last microsecond after the
+VIN step VPUMP still moved by 2.24 % of the step, against the 2 % that the
+bench accepts, where the other samples moved 1.4 to 1.5 %. VPUMP drifts
+slowly after the preset start. The step's windows now sit 1 us later (the
+clock runs 162 periods in the first phase, was 142), and the largest drift
+over the 24 samples is 0.62 %. The check is unchanged. Against the runs
+before this change and that of section 2.24, the nominal VPUMP/VIN rose by
+1 % at most and the psrr figures by 0.16 dB at most.
+
+2.27 The recovery after a short at ss_hot
+-----------------------------------------
+
+The first sign-off run of the short bench refused ss_hot in the 1.5 V range:
+5 us after the release the output still rose by 1.5 mV in its last
+microsecond (1.4916 then 1.4932 V), just over the 0.1 % at which the bench
+takes its final level. The output was within 2 % of it 1.1 us after the
+release and closed the last 0.5 % with a time constant of about 1 us, the
+level shift's R_LS C_LS recovering from the limit. The bench now runs 6 us
+past the release.
 
 3. Whole-regulator records
 ==========================
@@ -849,8 +904,10 @@ and 42.8 dB (1.5 V range). Every sample meets 40 dB at tt, but ss_hot in the
 1.5 V range starts 5.7 dB lower, so under mismatch it may not.
 
 ``make mismatch`` therefore also runs the psrr bench at ss_hot in the 1.5 V
-range over the same 24 samples. The table below gives that run, on the
-circuits of commit ce735b9 with the extracted amplifier and divider.
+range over the same 24 samples. The table below gives that run, ``signoff
+sim`` on commit 60787ae with the extracted amplifier and divider. On commit
+f1db779 four of the samples gave no figure (section 2.21); here every one
+does.
 
 .. table:: 24 mismatch samples at ss_hot, 1.5 V range
    :name: table-mismatch-ss-hot
@@ -858,15 +915,16 @@ circuits of commit ce735b9 with the extracted amplifier and divider.
    ===================  =======  =====  =====  ==============  ============
    Figure               Nominal  Mean   Sigma  Mean - 3 sigma  Least sample
    ===================  =======  =====  =====  ==============  ============
-   PSRR at 10 kHz (dB)  45.98    45.62  0.64   43.71           44.27
-   Pump VPUMP/VIN       2.073    2.073  0.022  2.006           2.038
+   PSRR at 10 kHz (dB)  46.05    46.08  0.46   44.70           44.92
+   Pump VPUMP/VIN       2.081    2.080  0.019  2.023           2.039
    ===================  =======  =====  =====  ==============  ============
 
-Every sample meets 40 dB, the least (sample 5) by 4.3 dB. The samples spread
-far less here than at tt in the table above, which was taken on earlier
-circuits, and on the linear magnitude of VOUT/VIN mean plus three sigma is
-43.9 dB. The specification's psrr row is set at the corners without
-mismatch and is met.
+Every sample meets 40 dB, the least by 4.9 dB, and VPUMP moved by 0.62 % of
+the VIN step or less over its last microsecond, inside the bench's 2 %. The
+samples spread far less here than at tt in the table above, which was taken
+on earlier circuits: at ss_hot the pass device's drain path sets the figure,
+not the cancellation that mismatch undoes. The specification's psrr row is
+set at the corners without mismatch and is met.
 
 3.7 Crossings of the ranges
 ---------------------------
@@ -1014,7 +1072,8 @@ holds it for 10 us, in the 1.2 V range with no load or 24 Ohm (50 mA at
 1.2 V). It counts READY's changes of state after the ramp, read against
 VPUMP with a band from 0.4 to 0.6 of it, and prints VOUT's peak and VPUMP's
 extremes over the hold. The runs below are ``signoff sim`` on the extracted
-core of commit bb57b27.
+core of commit 60787ae, except the runs without the dummy, which were taken
+on commit bb57b27.
 
 The detector's window is the VIN range in which the pump, loaded by the
 dummy, settles between the trip and the release: about 1.43 to 1.52 V at
@@ -1030,45 +1089,45 @@ close to its threshold.
 .. table:: VIN held 10 us, 1.2 V range
    :name: table-held-vin
 
-   ========  =======  =========  =============  ==============  ============  =====
-   Corner    VIN (V)  Load (mA)  READY changes  VPUMP before    Lowest VPUMP  VOUT peak
-                                                release (V)     after (V)     (V)
-   ========  =======  =========  =============  ==============  ============  ============
-   ss_hot    1.455    0          0              2.573           --            0.242
-   ss_hot    1.455    50         0              2.573           --            0.031
-   ss_hot    1.55     0          1              2.752           2.755         1.246
-   ss_hot    1.55     50         1              2.751           2.729         1.225
-   ff_hot    1.455    0          0              2.528           --            0.276
-   ff_hot    1.455    50         0              2.528           --            0.057
-   ff_hot    1.55     0          1              2.706           2.693         1.251
-   ff_hot    1.55     50         1              2.705           2.657         1.231
-   tt        1.455    0          0              2.561           --            0.132
-   tt        1.455    50         0              2.561           --            0.007
-   tt        1.55     0          1              2.744           2.739         1.251
-   tt        1.55     50         1              2.744           2.712         1.233
-   ========  =======  =========  =============  ==============  ============  ============
+   ======  =======  =========  =============  ===========  ===========  =========
+   Corner  VIN (V)  Load (mA)  READY changes  VPUMP at     Least VPUMP  VOUT peak
+                                              release (V)  after (V)    (V)
+   ======  =======  =========  =============  ===========  ===========  =========
+   ss_hot  1.455    0          0              --           --           0.242
+   ss_hot  1.455    50         0              --           --           0.031
+   ss_hot  1.55     0          1              2.754        2.752        1.189
+   ss_hot  1.55     50         1              2.756        2.753        1.189
+   ff_hot  1.455    0          0              --           --           0.276
+   ff_hot  1.455    50         0              --           --           0.056
+   ff_hot  1.55     0          1              2.708        2.705        1.193
+   ff_hot  1.55     50         1              2.699        2.691        1.193
+   tt      1.455    0          0              --           --           0.132
+   tt      1.455    50         0              --           --           0.007
+   tt      1.55     0          1              2.750        2.750        1.194
+   tt      1.55     50         1              2.750        2.743        1.194
+   ======  =======  =========  =============  ===========  ===========  =========
 
-Where READY stays low, the VPUMP column gives its level at the end of the
-hold. After the release VPUMP first rises by up to 0.17 V within 0.7 us,
-since the dummy goes off at once and the amplifier's current comes up more
-slowly. It then falls back while the soft start charges the pass device's
-gate, and its lowest point stays 0.13 V or more above the trip (ff_hot,
-50 mA). VOUT peaks 2.6 to 4.7 % above its final level at 1.55 V.
+At 1.455 V READY stays low and VPUMP ends the hold at 2.571 V (ss_hot),
+2.526 V (ff_hot) and 2.557 V (tt), between the trip and the release. After
+a release VPUMP dips by 8 mV at most and then rises by up to 0.17 V, since
+the dummy goes off at once and the amplifier's current comes up over about a
+microsecond; its lowest point stays 0.16 V or more above the trip. VOUT
+rises with the soft start to its final level without overshoot.
 
 Without the dummy load the chatter is confined to a narrow band near the
 trip: at ss_hot READY changed state 3 times at 1.43 V and once at 1.44 to
 1.47 V, and at ff_hot 5 times at 1.45 and 1.455 V and once at 1.46 V, with
 0 at 1.44 V. A run took 40 to 45 s of CPU here, so the row's eight runs
 take about 6 CPU-minutes.
-=======
-3.12 Output short
+
+3.13 Output short
 -----------------
 
 The short bench starts from the preset state at 25 mA, shorts the output to
-ground through 0.1 Ohm from 2 to 12 us, and runs to 17 us with the 25 mA
+ground through 0.1 Ohm from 2 to 12 us, and runs to 18 us with the 25 mA
 load still on. The held current is read as clock-period means of the input
-current from 2 us into the short to its end. The figures below come from
-``signoff sim`` at each corner on the extracted amplifier and divider, each
+current from 2 us into the short to its end. The figures below come from the
+sign-off run of commit 60787ae, on the extracted amplifier and divider, each
 cell giving the 1.2 V range, then the 1.5 V range.
 
 .. table:: Short bench, 1.2 V and 1.5 V range
@@ -1077,26 +1136,26 @@ cell giving the 1.2 V range, then the 1.5 V range.
    ==================================  ===========  ===========  ===========  ===========
    Figure                              tt           ss_cold      ss_hot       ff_hot
    ==================================  ===========  ===========  ===========  ===========
-   Held input current, least (mA)      206.4/206.4  184.9/184.9  206.5/206.5  231.6/231.6
-   Held input current, most (mA)       206.6/206.6  185.1/185.0  207.0/206.9  231.9/231.9
-   Peak to peak of the held (%)        0.11/0.10    0.11/0.06    0.23/0.21    0.13/0.14
-   Peak in the first 1 us (mA)         616/716      640/824      523/605      589/675
-   Least VPUMP in the short (V)        3.157/3.145  2.907/2.863  2.875/2.875  3.422/3.420
-   Most G2 above VPUMP (V)             -0.11/0.00   -0.09/0.06   -0.02/0.08   -0.15/-0.06
-   Settling after release (us)         0.97/1.24    1.30/1.64    1.09/1.41    0.71/0.92
-   Overshoot after release (%)         0.03/0.03    0.03/0.03    0.03/0.03    0.05/0.04
+   Held input current, least (mA)      206.4/206.4  185.0/185.0  206.5/206.5  231.7/231.7
+   Held input current, most (mA)       206.6/206.6  185.2/185.1  207.0/207.0  231.9/232.0
+   Peak to peak of the held (%)        0.11/0.10    0.10/0.05    0.23/0.21    0.12/0.13
+   Peak in the first 1 us (mA)         622/717      638/780      530/608      603/684
+   Least VPUMP in the short (V)        3.154/3.143  2.906/2.866  2.872/2.872  3.418/3.410
+   Most G2 above VPUMP (V)             -0.12/-0.03  -0.12/0.02   -0.03/0.07   -0.14/-0.06
+   Settling after release (us)         0.97/1.24    1.30/1.64    1.09/1.42    0.71/0.92
+   Overshoot after release (%)         0.05/0.04    0.03/0.02    0.02/0.01    0.06/0.05
    ==================================  ===========  ===========  ===========  ===========
 
 Every short row is met. The limit holds 185 to 232 mA, 130 to 300 mA being
-the window; the least VPUMP keeps 0.31 V above the detector's highest trip.
-Each run took 52 to 61 s of CPU, about 8.5 CPU-minutes for the eight runs
-and the typical row, and the planted fault's run adds one more minute. With R_REF drawn at a quarter of its length (the planted
-fault) the bench held 72.5 mA at tt in the 1.5 V range, and the
-short_typical row failed.
+the window, and the least VPUMP keeps 0.32 V above the detector's highest
+trip. With R_REF drawn at a quarter of its length (the planted fault) the
+bench held 72.5 mA at tt in the 1.5 V range, and the short_typical row
+failed.
 
 ``make short-startup`` enables the regulator with the output already
-shorted through 0.1 Ohm. At every corner and in both ranges READY rose once
-and stayed high, and the current was held at the short bench's level.
+shorted through 0.1 Ohm. Run with ``signoff sim`` on commit 60787ae, at every
+corner and in both ranges READY rose once and stayed high, and the current
+was held at the short bench's level.
 
 .. table:: Start-up into a short, both ranges alike
    :name: table-short-startup
@@ -1104,16 +1163,18 @@ and stayed high, and the current was held at the short bench's level.
    ==================================  ======  =======  ======  ======
    Figure                              tt      ss_cold  ss_hot  ff_hot
    ==================================  ======  =======  ======  ======
-   Held input current (mA)             206.5   185.1    206.6   231.6
-   READY's rise after EN (us)          1.09    1.91     1.51    0.74
-   Least VPUMP after READY (V)         3.075   2.904    2.868   3.216
+   Held input current (mA)             206.5   185.1    206.7   231.8
+   READY's rise after EN (us)          1.27    3.03     1.94    0.79
+   Least VPUMP after READY (V)         2.971   2.839    2.869   3.128
    ==================================  ======  =======  ======  ======
 
-The block adds no offset and little current. At tt the regulate bench gave
--0.358 % against -0.353 % without the block, and the accuracy bench -0.413
-to -0.315 % against -0.414 to -0.314 %. The no-load input current at 1.98 V
-(tt) rose by 2.9 uA, to 285.5 uA in the 1.2 V range and 293.7 uA in the
-1.5 V range, on the extracted core.
+The block adds no offset and little current. On commit a1a14cb at tt the
+regulate bench gave -0.358 % against -0.353 % without the block, the
+accuracy bench -0.413 to -0.315 % against -0.414 to -0.314 %, and the
+no-load input current at 1.98 V rose by 2.9 uA. With the soft start's bias
+branch of section 2.25 as well, the sign-off run of commit 60787ae gives
+279 uA at 1.80 V and 296 uA at 1.98 V in the 1.5 V range, under the 300 uA
+of the quiescent and quiescent_high_vin rows.
 
 4. Layout and extraction
 ========================
@@ -1129,7 +1190,9 @@ the origin whatever the box, so each device is drawn into a cell of its own,
 placed with ``getcell`` and flattened before the wiring.
 
 In the amplifier the input pair is a row of A B B A halves (four 25/2 um
-fingers each) with a dummy finger at each end, its wells on TAIL and a TAIL
+fingers each) with a dummy finger at each end and the soft-start input as
+one more 25/2 um finger inside the left dummy, so each half of the pair has
+the same neighbour, its wells on TAIL and a TAIL
 n-tap guard ring around the row. Magic's latch-up rule (P diffusion within
 15 um of an N tap) fails on the 25 um fingers with the ring alone, so n-taps
 also sit in every gap of the row. The mirror is D A B B A D, the replica and
@@ -1138,7 +1201,10 @@ ls lh D. R_LS and R_REP are interleaved strips of res_high_po 0.35 um with a
 dummy strip at each end, Rz is res_high_po 0.69 um, and each MIM capacitor is
 four units of at most 30 um a side (the schematic lists the four units, sized
 so that plate and edge give the capacitance of the single plate that it had
-before). Every port is labelled on metal 3, and V1, G2, TAIL and REFSS are
+before). The soft start's ramp mirror sits in a PMOS row of its own, since
+one more track in the second-stage row put its 10 um fingers past the 15 um
+latch-up distance from their n-tap. Every port is labelled on metal 3, V1
+among them as the current limit's input, and G2, TAIL and REFSS are
 labelled as well, since the whole-regulator benches probe them.
 
 In the divider the ten string units and a dummy at each end are one
@@ -1149,19 +1215,20 @@ on a metal 2 stub, and tap5 and tap4 run in metal 3 to the four tap
 switches, which sit in a row beside the string with each PMOS's ring tied
 to its own tap.
 
-.. table:: Drawn blocks (``signoff run`` of each block's configuration)
+.. table:: Drawn blocks (``signoff run`` of each block's configuration, commit 60787ae)
    :name: table-layout
 
    ================  ===========  ===========  =============  ===============
    Block             Area (um2)   Wiring (fF)  LVS            Magic and KLayout DRC
    ================  ===========  ===========  =============  ===============
-   error_amp         39,366       2,079        54 devices     0 errors
+   error_amp         38,667       2,266        56 devices     0 errors
    feedback_divider  7,568        87           14 devices     0 errors
    ================  ===========  ===========  =============  ===============
 
-Together they take 0.047 mm2, about five times the plan's 0.01 mm2. The
-amplifier is 262 x 150 um: R_LS, R_REP and the soft-start resistor are
-unfolded strips up to 146 um long, and the four MIM capacitors (8,800 um2)
+Together they take 0.046 mm2, about five times the plan's 0.01 mm2. In the
+amplifier R_LS and R_REP are unfolded strips up to 142 um long (the
+soft-start resistor left with the soft start's move into the amplifier),
+and the four MIM capacitors (8,800 um2)
 sit beside the transistors instead of over them. Folding the strips and
 placing the capacitors over the transistor rows is the way to the plan's
 figure; area is reported and gates no row.
@@ -1200,7 +1267,7 @@ ranges.
 
 Two planted faults patch a layout script in a copy and remake the layout
 there. ``tests/faults/pair_drain_crossed.patch`` draws the drains of the
-right-hand half of the REFSS input device onto MIR, a wire of the pair's
+right-hand half of the VREF input device onto MIR, a wire of the pair's
 centroid crossed to the wrong net, and is caught by LVS in
 ``signoff/error_amp.toml``. ``tests/faults/divider_taps_swapped.patch``
 swaps the range taps in the divider's schematic and layout alike, so that
@@ -1214,39 +1281,53 @@ Each run's CPU time is read as the time from its command file to its last
 output in the sign-off run's folders, since every run is one single-threaded
 ngspice; summed, these come within a few percent of the CPU time that
 ``.ci/run`` prints. The first column is the clean-clone run of commit
-704349f, on the schematics, four runs at a time (132.2 CPU-minutes in all,
-2144 s of wall time). The second is the clean-clone run of commit 4b877fd,
-with the extracted core and three runs at a time, which also runs the two
-drawn blocks' configurations, draws and extracts the layout, and checks the
-datasheet: 139.4 CPU-minutes and 2974 s of wall time.
+4b877fd, with the extracted core and three runs at a time (139.4
+CPU-minutes for the whole ``.ci/run``, 2974 s of wall time). The second is
+``make check`` in the working tree of commit 60787ae, three runs at a time,
+with two more record runs sharing the eight cores: 87.1 CPU-minutes
+(user and system) and 1890 s of wall time for the tests, the layout, the
+three sign-off runs and the datasheet check. The short, held-VIN and
+quiescent-at-1.98-V rows and the limit's planted fault are new there.
 
 .. table:: CPU time of each bench in the sign-off run
    :name: table-cpu
 
-   ==========================  ====  =====================  =====================  ======================
-   Bench                       Runs  Schematics, each (s)   Extracted core (s)     Extracted core, total
-   ==========================  ====  =====================  =====================  ======================
-   accuracy                    28    133.2                  144.7                  4053
-   startup                     16    51.1                   67.1                   1073
-   model                       8     98.7                   97.8                   782
-   loop                        32    30.6                   23.2                   741
-   powerup                     8     60.9                   55.3                   442
-   psrr                        8     84.8                   52.1                   417
-   regulate                    4     38.3                   43.4                   174
-   dropout                     2     109.0                  73.7                   147
-   loadstep                    4     26.8                   25.8                   103
-   quiescent                   2     27.1                   31.4                   63
-   All benches                 112                                                 7995
-   ==========================  ====  =====================  =====================  ======================
+   ==========================  ====  =================  =================  ================
+   Bench                       Runs  4b877fd, each (s)  60787ae, each (s)  60787ae, total (s)
+   ==========================  ====  =================  =================  ================
+   accuracy                    28    144.7              61.5               1722
+   model                       8     97.8               60.1               481
+   startup                     16    67.1               29.5               471
+   short                       8     --                 57.9               463
+   loop                        32    23.2               11.9               382
+   held_vin                    8     --                 42.7               342
+   powerup                     8     55.3               39.0               312
+   psrr                        8     52.1               37.4               299
+   dropout                     2     73.7               53.1               106
+   quiescent                   4     31.4               19.1               76
+   regulate                    4     43.4               18.5               74
+   loadstep                    4     25.8               18.3               73
+   All benches                 130                                         4802
+   ==========================  ====  =================  =================  ================
 
-The same commit's decks, run the hour before from the clean clone of commit
-39ade10 (the same circuits, benches and figures, and the datasheet check
+The four planted faults rerun their rows in 142 s of wall time. The same
+decks ran at about half the CPU time per run that they took on commit
+4b877fd, though none of the old benches changed in a way that explains
+more than a few percent (the held-clock operating points of section 2.24
+save about a quarter of the loop bench). The machine's speed moves this
+much between runs, as the paragraph below records for an earlier pair, so
+the budget is judged on the CPU line that ``.ci/run`` prints on a clean
+clone.
+
+The decks of commit 4b877fd, run the hour before it from the clean clone of
+commit 39ade10 (the same circuits, benches and figures, and the datasheet check
 passed there too), took 220.0 CPU-minutes and 4646 s: every run took about
 1.5 times as long (accuracy 208 s a run), while two record runs of the
 running clock shared the machine for its first 40 minutes. Just after it,
 a regulate run at tt alone took 30.8 s of CPU, against 41.5 s for the same
-deck an hour and a half before with two record runs beside it. The CPU time of a run on this machine therefore moves by half
-between runs of the same deck, and the 150-minute budget holds with about
+deck an hour and a half before with two record runs beside it. The CPU
+time of a run on this machine therefore moves by half between runs of the
+same deck, and the 150-minute budget holds with about
 7 % to spare in a quiet run and not in a loaded one.
 
 What took the schematic run from the 176 CPU-minutes that the review

@@ -13,10 +13,12 @@ Unless a result says otherwise, the results of findings 1 to 17 come from
 the sign-off run of `make check` on commit 66bb064, on the schematic
 netlists; those of findings 18 to 31 that name a row come from the sign-off
 run with the error amplifier and divider extracted from their layout, which
-``doc/datasheet.rst`` and the README give in full. Those of findings 33,
-34 and 39 come from ``signoff sim`` runs of their benches on the extracted
-core of commit bb57b27 (design notes 1.6, 2.20 and 3.12). A figure over corners
-gives the worst one.
+``doc/datasheet.rst`` and the README give in full. Those of findings 32 to
+43 come from the sign-off run of ``make check`` on the circuits and benches
+of commit 60787ae, with the core extracted, unless they name another run.
+Findings 32 to 43 came from running the drawn core beyond its rows, and
+from reviewing the plan's changes that followed. A figure over corners gives
+the worst one.
 
 .. list-table:: Review findings
    :name: table-review
@@ -281,21 +283,75 @@ one.
      - VREF-referred detector with hysteresis (release 2.71 to 2.74 V, trip 2.53 to 2.55 V over the corners at 0.01 V/us) that drives the whole disable (ENH, ENB); its nodes set by nodeset and checked in the held operating point
      - pump_ready bench (``make blocks``); powerup bench; ``make powerup-offset`` with the amplifier's offset forced to plus and minus 5 mV
      - Power-up rows met at every corner and range; the offset-forced runs settle within 0.04 us of the unforced ones; the held operating-point check passed in every psrr and loop run
+   * - 32
+     - Nothing limited the output current: VOUT shorted through 0.1 Ohm from 25 mA at tt drew 1.9 A from VIN for as long as the short lasted, 2.5 A at its peak
+     - destroys the part or collapses a shared VIN
+     - A sense finger of the pass device (N = 160, source on VOUT) read across 94 Ohm from VIN against 1 uA across 100 kOhm from IBIAS; above the limit an NMOS comparator on VPUMP sources current into the amplifier's V1 (design notes 1.5, 1.7)
+     - short bench, rows short_current_low, short_current_high, short_oscillation, short_peak, short_vpump, short_settle and short_overshoot at every corner and range; planted fault limit_reference_quartered on short_typical; ``make short-startup``
+     - Held at 185 mA (ss_cold) to 232 mA (ff_hot), 0.23 % peak to peak at most; 780 mA at most in the first microsecond (ss_cold, 1.5 V range); VPUMP 2.87 V at least; after release within 2 % in 1.64 us at most with 0.06 % overshoot. The fault held 72.5 mA and failed short_typical. Enabled into the short, READY rose once at every corner and the same current was held (design notes 3.13)
    * - 33
      - The soft start loaded the VREF pin: 146 kOhm from INP to a grounded REFSS drew 3.7 uA through the 10 kOhm source, so VREF read 0.56 V whenever the regulator was disabled or not ready, and the detector, which compares with the same pin, lost its hysteresis
      - breaks the handover; disturbs a shared reference
-     - The soft start ramps on the amplifier's side and the pin drives only gates; the amplifier's bias and tail run while EN is high, so the tail does not kick the pin at release (design notes 2.20)
-     - vref_move row (startup bench); pump_ready bench with the amplifier attached
-     - VREF at the pin 0.6000 V before enable and once settled; over the microsecond after READY, 0.15 to 1.99 mV high (open: the soft start's own coupling at tt and ff_hot); the amplifier attached moves the release and the trip by 4 mV at most
+     - The soft start ramps REFSS from a 0.75 uA copy of IBIAS into 6.7 pF on a third input device, and the pin drives only gates; the amplifier's bias and tail run while EN is high, and V1 rests on the mirror's gate while the amplifier waits (design notes 2.20, 2.25)
+     - vref_move row (startup bench, every corner and point); pump_ready bench with the amplifier attached
+     - VREF at the pin 0.6000 V before enable and once settled; its largest move 0.83 mV (ff_hot, 1.2 V range, no load), after three recorded attempts (``doc/attempts/vref_*``). A kick of 16 to 33 mV for about 0.1 us remains at the EN edge, before READY can rise, which no row reads. The amplifier attached moves the detector's release and trip by 4 mV at most
    * - 34
      - READY chattered with VIN held at 1.35 and 1.40 V, EN high, tt, 10 mA (24 and 26 changes of state in 38 us, VOUT pulses to 0.9 V): the release's own VPUMP droop exceeded what finding 33 left of the hysteresis
      - output pulses on power-up and brown-out
      - A dummy VPUMP load, mirrored from IBIAS, that draws the amplifier's added current until READY (design notes 1.6); hysteresis kept whole (finding 33)
-     - held_vin_ready row at ss_hot and ff_hot, 0 and 50 mA
-     - READY changes state 0 times at 1.455 V and once, the release, at 1.55 V, at ss_hot and ff_hot with 0 and 50 mA; after the release VPUMP stays 0.13 V or more above the trip. With the dummy's mirror disconnected READY changed state 5 times at 1.455 V, ff_hot (design notes 3.12)
+     - held_vin_ready row at ss_hot and ff_hot, 0 and 50 mA, 1.455 and 1.55 V
+     - READY changes state 0 times at 1.455 V and once, the release, at 1.55 V; after the release VPUMP stays 0.16 V or more above the trip (design notes 3.12). With the dummy's mirror disconnected READY changed state 5 times at 1.455 V, ff_hot (commit bb57b27)
+   * - 35
+     - The psrr bench failed 4 of 24 mismatch samples at ss_hot in the 1.5 V range: the VIN-step transient stopped at 10 to 20 ps, the deck went on without its pump gain, and one sample stalled for over 13 minutes
+     - the row holds where it ran; the bench fails one sample in six there
+     - VPUMP and plate holds of 1 uH during the transients, 1 GH only for the held point and AC; the run ends with an error when a transient stops short or the pump gain is missing; the step's windows 1 us later (design notes 2.21, 2.26)
+     - ``make mismatch``, psrr at ss_hot in the 1.5 V range over 24 samples; measurement tests for a missing pump gain
+     - Every sample gives a figure: 44.9 dB at least, mean 46.1 dB, sigma 0.46 dB (design notes 3.6, ``signoff sim`` on commit 60787ae)
+   * - 36
+     - The divider's own row judged a DC ratio of equal units without mismatch, so a unit drawn 25 % high would pass
+     - a weak row
+     - The ratio is also a matching row over 24 samples (the divider's locked limits)
+     - ratio_mismatch row in ``signoff/feedback_divider.toml``
+     - -0.106 to +0.099 % over the 24 samples, against 2.5 %
+   * - 37
+     - Supply rejection above the loop is not measured: a 50 mV, 5 MHz square on VIN reached VOUT as 33 mV p-p at tt and 53 mV at ss_hot
+     - a claim of the mission unmeasured
+     - Recorded beside the PSRR curve and in the datasheet
+     - not yet covered: the 5 MHz record and the running PSRR at 100 kHz are the next stage's
+     - not run
+   * - 38
+     - Releasing 50 mA to 0 in 1 us raises VOUT by 101 to 172 mV for 2.4 to 3 us, since the follower cannot sink
+     - a transient the datasheet does not show
+     - Recorded at every corner and in the datasheet; adaptive bias to speed the gate's fall
+     - not yet covered: the release record is the next stage's, with the adaptive bias
+     - not run
    * - 39
      - The handover at load: after release VPUMP carries the amplifier, and at 100 mA the adaptive increment as well, 0.40 to 0.45 V of droop against 0.19 V of hysteresis
      - breaks power-up and brown-out at load
      - The dummy load of finding 34; the adaptive increment is not built, so the range is 0 to 50 mA
      - held_vin_ready row at 50 mA
-     - See finding 34
+     - See finding 34; the 100 mA points are the next stage's
+   * - 40
+     - A limit that clamps GATE saturates the amplifier: the second stage sources 0.5 to 1.5 mA from VPUMP into the clamp, VPUMP reaches the trip in about 50 ns and the limit becomes a hiccup
+     - breaks the current limit and start-up into a short
+     - The limit sources current into V1, so GATE falls through the Miller integrator and the second stage draws no more than its 45 uA sink; a 0.8 pF coupling from SNS onto the comparator's tail lifts V1 within nanoseconds of a short (design notes 1.7, 2.22)
+     - short_vpump and short_oscillation rows; ``make short-startup``
+     - VPUMP 2.87 V at least in the short, 0.32 V above the highest trip, READY never falls; the held current moves 0.23 % peak to peak at most
+   * - 41
+     - A sense device whose source sits on a mirror's diode stands about 0.8 V above VOUT in a short, so the limit reads about 1 A when it trips
+     - breaks the limit window
+     - Sense source on VOUT, current read on the drain side across R_S
+     - sense block bench (``make blocks``) at VOUT of 0, 0.75 and 1.5 V and VDS of 0.1 and 1.6 V
+     - Ratio 161.6 to 162.2 at VDS 1.6 V and 200 mA over every VOUT and corner; 197 to 211 at VDS 0.1 V and 50 mA, where the drop across R_S takes a quarter of the sense device's VDS (design notes 1.7)
+   * - 42
+     - The new benches as first sketched add about 58 CPU-minutes, past the budget
+     - risk to landing
+     - Short and held-VIN benches of about 17 us, two VIN levels at two corners, the limit's fault on a one-run row
+     - ``.ci/run``'s CPU line; the design notes' CPU table
+     - The short, held-VIN and quiescent rows and the limit's fault took about 15 CPU-minutes of the 87.1 that ``make check`` took on commit 60787ae (design notes 5)
+   * - 43
+     - Sense loop, limit comparator and adaptive bias always on from VPUMP, 3 to 6 uA there, against 9 uA left at 1.98 V
+     - breaks the quiescent limit at 1.98 V
+     - 4 uA or less from VPUMP at no load, from the IBIAS branch; a project row at 1.98 V
+     - quiescent and quiescent_high_vin rows at tt; current_limit block bench
+     - The limit draws 0.95 to 1.03 uA from VPUMP and 1.0 uA from VIN at no load; 279 uA at 1.80 V and 296 uA at 1.98 V in the 1.5 V range, against 300 uA

@@ -147,15 +147,19 @@ def corner_of(where):
 def conditions(where):
     """A values.csv place in words: '1.5 V range, 0.1 mA'."""
     words = []
-    for item in where.split(",")[0].split()[1:]:
+    items = where.split(",")[0].split()[1:]
+    for index, item in enumerate(items):
         name, _, value = item.partition("=")
-        if name == "high_range":
+        if item == "sample" or (index and items[index - 1] == "sample"):
+            if item == "sample":
+                words.append(" ".join(items[index:index + 2]))
+        elif name == "high_range":
             words.append(RANGES[int(float(value))])
         elif name == "loaded":
             words.append("full load" if float(value) else "no load")
         elif name == "load_ma":
             words.append(f"{float(value):g} mA")
-        elif name == "vin_level":
+        elif name in ("vin_level", "vdd"):
             words.append(f"{float(value):g} V in")
         elif name and value:
             words.append(f"{name} {value}")
@@ -174,15 +178,19 @@ def margin(value, row):
     return min(distances)
 
 
+def with_unit(text, unit):
+    return f"{text} {unit}" if unit else text
+
+
 def limit_text(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
         if row["min"] == -row["max"]:
-            return f"within ±{row['max']:g} {unit}"
-        return f"{row['min']:g} to {row['max']:g} {unit}"
+            return with_unit(f"within ±{row['max']:g}", unit)
+        return with_unit(f"{row['min']:g} to {row['max']:g}", unit)
     if "min" in row:
-        return f"{row['min']:g} {unit} or more"
-    return f"{row['max']:g} {unit} or less"
+        return with_unit(f"{row['min']:g}", unit) + " or more"
+    return with_unit(f"{row['max']:g}", unit) + " or less"
 
 
 class Row:
@@ -237,8 +245,8 @@ class Row:
             chosen = [value for _, value, _ in self.values]
             low, high = min(chosen), max(chosen)
             if number(low, signed) != number(high, signed):
-                return f"{number(low, signed)} to {number(high, signed)} {self.unit}"
-        return f"{number(self.worst()[1], signed)} {self.unit}"
+                return with_unit(f"{number(low, signed)} to {number(high, signed)}", self.unit)
+        return with_unit(number(self.worst()[1], signed), self.unit)
 
     def where(self):
         where = self.worst()[0]

@@ -165,3 +165,13 @@ def test_period_means_shorter_than_a_period_fail():
     time = np.linspace(0, post.CLOCK_PERIOD / 2, 11)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.period_means(time, np.ones_like(time))
+
+
+def test_conditions_of_a_sample_and_a_supply():
+    assert datasheet.conditions("tt sample 12") == "sample 12"
+    assert datasheet.conditions("tt high_range=1 vdd=1.98") == "1.5 V range, 1.98 V in"
+
+
+def test_limit_without_a_unit():
+    assert datasheet.limit_text({"max": 1}) == "1 or less"
+    assert datasheet.limit_text({"min": 130, "unit": "mA"}) == "130 mA or more"

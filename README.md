@@ -81,71 +81,97 @@ running.
 
 | Row | Limit | Measured | Where | Source | Status |
 |---|---|---|---|---|---|
-| Output error at 25 mA in both ranges, whole circuit, typical corner | within ±2.5 % | -0.353 % | tt | extracted core | met |
-| Output error at 25 mA in both ranges, whole circuit | within ±2.5 % | -0.502 to -0.281 % | ff_hot | extracted core | met |
-| Highest output error over both ranges, 0 to 50 mA, whole input range | 2.5 % or less | -0.271 % | ss_cold | extracted core | met |
-| Lowest output error over both ranges, 0 to 50 mA, whole input range | -2.5 % or more | -0.555 % | ss_hot | extracted core | met |
-| Highest output error under mismatch, mean plus three sigma | 2.5 % or less | -1.04 to 0.418 % | tt, 3sigma of 24 samples | extracted core | met |
-| Lowest output error under mismatch, mean minus three sigma | -2.5 % or more | -1.24 to 0.362 % | tt, 3sigma of 24 samples | extracted core | met |
-| Input minus output at 50 mA, 1.5 V range, where the output has fallen 1% below its value at 1.80 V in | 150 mV or less | 57.3 mV | ss_hot | extracted core | met |
-| PSRR at 10 kHz and 25 mA, linearized with the clock held, worse pump phase | 40 dB or more | 45.4 dB | ss_hot, 1.5 V range | extracted core | met |
-| Loop phase margin with a 200 pF load, linearized with the clock held, worse pump phase | 45 deg or more | 75.2 deg | ff_hot, 1.2 V range, 0.1 mA | extracted core | met |
-| Time from enable until the output stays within 2% of its final value | 10 us or less | 6.82 us | ss_hot, 1.5 V range, full load | extracted core | met |
-| Output overshoot above its final value after enable | 5 % or less | 0.198 % | ff_hot, 1.2 V range, full load | extracted core | met |
-| Input current at no load, pump and clock buffers included, averaged over settled clock cycles | 300 uA or less | 274 uA | tt, 1.5 V range | extracted core | met |
-| Model PSRR at 10 kHz less the transistors' held-clock figure | within ±3 dB | -0.268 to +0.0768 dB | ff_hot, 1.5 V range | model, extracted core | met |
-| Undershoot for a 10 to 50 mA load step with 1 us edges, 1.5 V range (stretch) | 150 mV or less | 28.9 mV | ss_hot | extracted core | met |
-| Integrated output noise, 10 Hz to 100 kHz, model from .noise with the clock held (stretch) | 150 uV or less | 61.5 uV | ss_hot, 1.5 V range | model, extracted core | met |
-| Time from the end of a 10 us VIN ramp, EN high, until the output stays within 2% of its final value | 10 us or less | 5.54 us | ss_cold, 1.5 V range, no load | extracted core | met |
-| Output overshoot above its final value on a 10 us VIN ramp with EN high | 5 % or less | 0.0144 % | ff_hot, 1.5 V range, no load | extracted core | met |
-| Largest forward bias of any well junction of the pump, and of the amplifier's output drain, on the VIN ramp | 0.4 V or less | 0.497 V | ss_cold, 1.5 V range, no load | extracted core | open |
+| Output error at 25 mA in both ranges, whole circuit, typical corner | within ±2.5 % | -0.358 % | tt | extracted core | met |
+| Output error at 25 mA in both ranges, whole circuit | within ±2.5 % | -0.513 to -0.295 % | ff_hot | extracted core | met |
+| Highest output error over both ranges, 0 to 50 mA, whole input range | 2.5 % or less | -0.284 % | ss_cold | extracted core | met |
+| Lowest output error over both ranges, 0 to 50 mA, whole input range | -2.5 % or more | -0.591 % | ss_hot | extracted core | met |
+| Highest output error under mismatch, mean plus three sigma | 2.5 % or less | -0.794 to 0.149 % | tt, 3sigma of 24 samples | extracted core | met |
+| Lowest output error under mismatch, mean minus three sigma | -2.5 % or more | -0.955 to 0.110 % | tt, 3sigma of 24 samples | extracted core | met |
+| Input minus output at 50 mA, 1.5 V range, where the output has fallen 1% below its value at 1.80 V in | 150 mV or less | 56.0 mV | ss_hot | extracted core | met |
+| PSRR at 10 kHz and 25 mA, linearized with the clock held, worse pump phase | 40 dB or more | 46.1 dB | ss_hot, 1.5 V range | extracted core | met |
+| Loop phase margin with a 200 pF load, linearized with the clock held, worse pump phase | 45 deg or more | 73.6 deg | ff_hot, 1.2 V range, 0.1 mA | extracted core | met |
+| Time from enable until the output stays within 2% of its final value | 10 us or less | 8.49 us | ss_cold, 1.5 V range, full load | extracted core | met |
+| Output overshoot above its final value after enable | 5 % or less | 0.0728 % | ff_hot, 1.5 V range, no load | extracted core | met |
+| Input current at no load, pump and clock buffers included, averaged over settled clock cycles | 300 uA or less | 279 uA | tt, 1.5 V range | extracted core | met |
+| Model PSRR at 10 kHz less the transistors' held-clock figure | within ±3 dB | -0.355 to -0.0330 dB | ff_hot, 1.2 V range | model, extracted core | met |
+| Undershoot for a 10 to 50 mA load step with 1 us edges, 1.5 V range (stretch) | 150 mV or less | 27.8 mV | ss_hot | extracted core | met |
+| Integrated output noise, 10 Hz to 100 kHz, model from .noise with the clock held (stretch) | 150 uV or less | 43.5 uV | ff_hot, 1.5 V range | model, extracted core | met |
+| Time from the end of a 10 us VIN ramp, EN high, until the output stays within 2% of its final value | 10 us or less | 8.39 us | ss_cold, 1.5 V range, no load | extracted core | met |
+| Output overshoot above its final value on a 10 us VIN ramp with EN high | 5 % or less | 0.0167 % | ss_hot, 1.2 V range, no load | extracted core | met |
+| Largest forward bias of any well junction of the pump, and of the amplifier's output drain, on the VIN ramp | 0.4 V or less | 0.480 V | ss_cold, 1.5 V range, no load | extracted core | open |
 | Largest forward bias of any well junction of the pump, and of the amplifier's output drain, from disabled through enable | 0.4 V or less | 0.527 V | ff_hot, 1.2 V range, no load | extracted core | open |
-| Phase margin of the loop that the amplifier closes through the pass device into 200 pF, worst of the bench's loads, extracted amplifier | 45 deg or more | 76.4 deg | ff_hot | extracted | met |
+| Input current at no load and 1.98 V in, pump and clock buffers included, averaged over settled clock cycles | 300 uA or less | 296 uA | tt, 1.5 V range, 1.98 V in | extracted core | met |
+| Largest move of VREF at the pin, behind 10 kOhm, between before enable, the microsecond after READY rises, and settled | 1 mV or less | 0.830 mV | ff_hot, 1.2 V range, no load | extracted core | met |
+| Changes of state of READY with VIN held 10 us inside the detector's window, EN high, 1.2 V range | 1 or less | 1.00 | ss_hot, 0 mA, 1.55 V in | extracted core | met |
+| Lowest input current held in a 0.1 Ohm short of the output, clock-period means | 130 mA or more | 185 mA | ss_cold, 1.2 V range | extracted core | met |
+| Highest input current held in a 0.1 Ohm short of the output, clock-period means | 300 mA or less | 232 mA | ff_hot, 1.5 V range | extracted core | met |
+| Peak-to-peak of the held input current in the short, as a share of its mean | 10 % or less | 0.230 % | ss_hot, 1.2 V range | extracted core | met |
+| Highest input current in the first microsecond of the short | 1000 mA or less | 780 mA | ss_cold, 1.5 V range | extracted core | met |
+| Lowest VPUMP during the short, against the highest trip of the pump-ready detector | 2.55 V or more | 2.87 V | ss_cold, 1.5 V range | extracted core | met |
+| Time from the release of the short until the output stays within 2% of its final value | 10 us or less | 1.64 us | ss_cold, 1.5 V range | extracted core | met |
+| Output overshoot above its final value after the release of the short | 5 % or less | 0.0582 % | ff_hot, 1.2 V range | extracted core | met |
+| Lowest input current held in a 0.1 Ohm short, 1.5 V range, typical corner | 130 mA or more | 206 mA | tt, 1.5 V range | extracted core | met |
+| Phase margin of the loop that the amplifier closes through the pass device into 200 pF, worst of the bench's loads, extracted amplifier | 45 deg or more | 74.3 deg | ff_hot | extracted | met |
 | Tap ratio error against 0.5 and 0.4, worse tap, extracted divider | within ±2.5 % | -0.0004 to 0.0000 % | ss_hot | extracted | met |
+| Tap ratio error against 0.5 and 0.4, worse tap, extracted divider, every one of 24 mismatch samples | within ±2.5 % | -0.106 to +0.0989 % | tt, sample 12 | extracted | met |
 
-Drawn area, reported and not judged: error_amp 39366 um2, feedback_divider 7568 um2.
+Drawn area, reported and not judged: error_amp 38667 um2, feedback_divider 7568 um2.
 
 <!-- end of results -->
 
 The same run caught the planted faults (`tests/faults`): the clock enable
 inverted, and the divider's range taps swapped in its schematic and layout
 alike, fail the typical check; a pass device of a quarter of its width fails
-the dropout row; and a drain wire of the amplifier's common-centroid pair
-crossed to the wrong net fails LVS in `signoff/error_amp.toml`. The two
-junction rows are open, with four recorded attempts
-(`doc/attempts/junction_*`): on the pump's first enabled cycles at 125 C, and
-on the first plate edges of a VIN ramp at ss_cold, a plate moves faster than
-its well selector for about a nanosecond (design notes, section 2.12). The
-clean-clone run of `.ci/run` on commit 4b877fd took 139.4 CPU-minutes and
-2974 s of wall time on eight cores, three sign-off runs at a time; a run of
-the same decks on a loaded machine took 220 CPU-minutes (design notes,
-section 5).
+the dropout row; the current limit's reference resistor drawn at a quarter
+of its length holds a short at 72.5 mA and fails the typical short row; and
+a drain wire of the amplifier's common-centroid pair crossed to the wrong
+net fails LVS in `signoff/error_amp.toml`. The two junction rows are open,
+with four recorded attempts (`doc/attempts/junction_*`): on the pump's
+first enabled cycles at 125 C, and on the first plate edges of a VIN ramp
+at ss_cold, a plate moves faster than its well for about a nanosecond
+(design notes, section 2.12). `make check` in the working tree of commit
+60787ae took 87.1 CPU-minutes and 1890 s of wall time on eight cores, three
+sign-off runs at a time; the CPU time of the same decks has moved by half
+between runs on this machine (design notes, section 5).
+
+A short of the output is held at 185 to 232 mA over the corners, with no
+hiccup, and the output recovers within 1.7 us of its release (design notes,
+section 3.13). The VREF pin carries no DC current in any state: the soft
+start ramps on the amplifier's side, and VREF's levels before enable, over
+the microsecond after release and once settled differ by 0.83 mV at most; a
+kick of up to 33 mV for about 0.1 us remains at the EN edge, before READY
+can rise. Until READY, a dummy load mirrored from IBIAS
+draws what the amplifier will add at release, so READY changes state once
+at most with VIN held inside the detector's window (sections 2.20, 2.25 and
+3.12). The slower soft start costs start-up time: 8.5 us at ss_cold against
+the 10 us limit.
 
 The error amplifier and the feedback divider are drawn in Magic from the
 kit's generators (design notes, section 4), with a common-centroid input
 pair, interdigitated mirror, replica and level-shift devices and resistor
-strings, and dummies. Their area, 0.047 mm2 together, is about five times
+strings, and dummies. Their area, 0.046 mm2 together, is about five times
 the plan's estimate, because the amplifier's long resistor strips are
 unfolded and its MIM capacitors sit beside the transistors.
 
 With the clock running, `make psrr-transient` gave 45.6 to 57.4 dB at 10 kHz
-and 25 mA on the schematics, within 1.5 dB of the held-clock row (design
-notes, section 3.1); `make psrr-curve` sets the held-clock curve from 10 Hz
-to 10 MHz on the extracted core beside the model and running-clock points
-(section 3.11). The output ripple at 50 mA is under 1 mV peak to peak, most
-of it at 40 MHz (section 3.9). The quiescent figure excludes the 2 uA bias
-current and the reference, which come from outside the IP; at 1.98 V in it
-was 290.9 uA on the schematics (section 3.3). While disabled the native pass
-device still conducts at 125 C, and start-up is measured from where VOUT
-rests (`doc/datasheet.rst`, section 7).
+and 25 mA on the schematics of an earlier commit, within 1.5 dB of the
+held-clock row (design notes, section 3.1); `make psrr-curve` sets the
+held-clock curve from 10 Hz to 10 MHz on the extracted core beside the model
+and running-clock points (section 3.11). The output ripple at 50 mA is under
+1 mV peak to peak, most of it at 40 MHz (section 3.9). These records were
+not run again on this commit. The quiescent figures exclude the 2 uA bias
+current and the reference, which come from outside the IP. While disabled
+the native pass device still conducts at 125 C, and start-up is measured
+from where VOUT rests (`doc/datasheet.rst`, section 7).
 
 ## 4. Use
 
 Two commands cover the design. The first draws the layout and runs the whole
 regulator at the typical corner without mismatch samples, and prints its
 table (309 s of wall time and 33 CPU-minutes on eight cores when last
-timed, on commit 4b877fd); the second passes the tests and the sign-off, and
-is what continuous integration runs.
+timed, on commit 4b877fd, before the Python environment was made by the
+Makefile); the second passes the tests and the sign-off, and is what
+continuous integration runs.
 
 ```
 make typical
@@ -182,12 +208,15 @@ every corner and range), `make model-plots` (the model's PSRR and DC error
 plots in `doc/`) and `make layout-plots` (the layout pictures in `doc/`).
 The design notes give their results and the commit they ran on.
 
-The tools are ngspice, Magic and the SKY130 kit under `PDK_ROOT`, Python 3
-with numpy, scipy, matplotlib, pytest, KLayout's Python module (for `make
-layout-plots`, from the system's python3) and GNU make. `.ci/run` installs
-make, patch and the Python packages it uses (numpy, scipy, matplotlib,
-pytest) in a virtual environment under `build/`, and prints its CPU and wall
-time.
+The tools are ngspice, Magic and the SKY130 kit under `PDK_ROOT` (default
+`/opt/pdk`, which the Makefile exports for Magic), Python 3 with numpy,
+scipy, matplotlib and pytest, KLayout's Python module (for `make
+layout-plots`, from the system's python3) and GNU make. Every make target
+first makes `build/venv` with the Python packages that the project imports
+(numpy, scipy, matplotlib, pytest) and runs its Python, the benches'
+post-processing included, from there. `.ci/run` installs the system
+packages (make, patch, python3 with its venv module), runs `make check` and
+prints its CPU and wall time.
 
 ## 5. The model
 
