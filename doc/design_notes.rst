@@ -1287,7 +1287,10 @@ CPU-minutes for the whole ``.ci/run``, 2974 s of wall time). The second is
 with two more record runs sharing the eight cores: 87.1 CPU-minutes
 (user and system) and 1890 s of wall time for the tests, the layout, the
 three sign-off runs and the datasheet check. The short, held-VIN and
-quiescent-at-1.98-V rows and the limit's planted fault are new there.
+quiescent-at-1.98-V rows and the limit's planted fault are new there. The
+clean-clone run of ``.ci/run`` on commit 296e008, with the same circuits
+and benches and the machine otherwise idle, printed 94.4 CPU-minutes and
+2043 s of wall time, and passed.
 
 .. table:: CPU time of each bench in the sign-off run
    :name: table-cpu

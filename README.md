@@ -129,8 +129,8 @@ net fails LVS in `signoff/error_amp.toml`. The two junction rows are open,
 with four recorded attempts (`doc/attempts/junction_*`): on the pump's
 first enabled cycles at 125 C, and on the first plate edges of a VIN ramp
 at ss_cold, a plate moves faster than its well for about a nanosecond
-(design notes, section 2.12). `make check` in the working tree of commit
-60787ae took 87.1 CPU-minutes and 1890 s of wall time on eight cores, three
+(design notes, section 2.12). The clean-clone run of `.ci/run` on commit
+296e008 took 94.4 CPU-minutes and 2043 s of wall time on eight cores, three
 sign-off runs at a time; the CPU time of the same decks has moved by half
 between runs on this machine (design notes, section 5).
 
