@@ -114,10 +114,11 @@ def final_level(time, vout, stop, span, high):
     return final
 
 
-def junction_table(folder, name):
-    """VOUT and every well junction's node from a deck's data file."""
+def junction_table(folder, name, extra=()):
+    """VOUT, every well junction's node and any extra columns from a deck's
+    data file."""
     return read_table(os.path.join(folder, name),
-                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()))
+                      ["time", "v(vout)"] + list(JUNCTION_NODES.values()) + list(extra))
 
 
 def first_rise(time, ready, vpump, start):
@@ -149,7 +150,7 @@ def reference_moves(time, vref, ready, vpump, enable, stop, span):
 def startup(folder):
     values = read_values(os.path.join(folder, "startup.txt"))
     enable, stop, span, high = need(values, "enable", "stop", "span", "high_range")
-    wave = junction_table(folder, "startup.dat")
+    wave = junction_table(folder, "startup.dat", ["v(vref)", "v(xdut.ready)"])
     time, vout = wave["time"], wave["v(vout)"]
     final = final_level(time, vout, stop, span, high)
     before = time < enable
@@ -157,9 +158,7 @@ def startup(folder):
     figure("settle_us", 1e6 * settle_time(time, vout, enable, final, 0.02))
     figure("overshoot_pct", overshoot_pct(time, vout, enable, final))
     junctions(wave)
-    handover = read_table(os.path.join(folder, "startup.dat"),
-                          ["v(vref)", "v(xdut.ready)"])
-    reference_moves(time, handover["v(vref)"], handover["v(xdut.ready)"],
+    reference_moves(time, wave["v(vref)"], wave["v(xdut.ready)"],
                     wave["v(vpump)"], enable, stop, span)
 
 
