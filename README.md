@@ -168,10 +168,10 @@ from where VOUT rests (`doc/datasheet.rst`, section 7).
 
 Two commands cover the design. The first draws the layout and runs the whole
 regulator at the typical corner without mismatch samples, and prints its
-table (309 s of wall time and 33 CPU-minutes on eight cores when last
-timed, on commit 4b877fd, before the Python environment was made by the
-Makefile); the second passes the tests and the sign-off, and is what
-continuous integration runs.
+table (189 s of wall time and 17 CPU-minutes on eight cores, on a fresh
+clone of commit b467c4b with an empty HOME and PDK_ROOT unset, the Python
+environment included); the second passes the tests and the sign-off, and is
+what continuous integration runs.
 
 ```
 make typical
