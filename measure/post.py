@@ -288,6 +288,26 @@ def short(folder):
     figure("overshoot_pct", overshoot_pct(time, vout, release, final))
 
 
+def short_startup(folder):
+    """Enable into a shorted output: the held current, READY's edges after
+    enable and VPUMP's least value once READY has risen."""
+    values = read_values(os.path.join(folder, "short_startup.txt"))
+    enable, stop, span = need(values, "enable", "stop", "span")
+    wave = read_table(os.path.join(folder, "short_startup.dat"),
+                      ["time", "v(vpump)", "v(xdut.ready)", "i(vsupply)"])
+    time, vpump = wave["time"], wave["v(vpump)"]
+    cycles = round(span / CLOCK_PERIOD)
+    figure("current_ma", -1e3 * cycle_mean(time, wave["i(vsupply)"], stop, CLOCK_PERIOD, cycles))
+    rise = first_rise(time, wave["v(xdut.ready)"], vpump, enable)
+    _, edges = logic_edges(time, wave["v(xdut.ready)"], vpump)
+    later = [state for when, state in edges if when > rise]
+    figure("ready_rise_us", 1e6 * (rise - enable))
+    figure("ready_falls", later.count(False))
+    figure("ready_end", int(later[-1] if later else True))
+    _, pumped = window(time, vpump, rise, stop)
+    figure("vpump_min_v", pumped.min())
+
+
 # nodes that every held-clock bench sets by .nodeset and must check
 HELD_NODES = ("vpump", "top1", "top2", "gate", "vout", "fb", "v1", "g2", "tail",
               "limit_a", "limit_b", "limit_tail", "pwell", "nwell", "ready", "stage2",
@@ -416,6 +436,7 @@ BENCHES = {
     "psrr_curve": psrr_curve,
     "ripple": ripple,
     "short": short,
+    "short_startup": short_startup,
 }
 
 

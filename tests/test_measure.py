@@ -990,3 +990,55 @@ def test_held_vin_missing_or_garbled(tmp_path, monkeypatch):
     with open(tmp_path / "held_vin.dat", "a") as handle:
         handle.write("1.9e-05 0.13 1.4 x 2.7\n")
     assert post.main(["held_vin"]) == 1
+
+
+#----------------------------------------------------------------------
+# Start-up into a short
+#----------------------------------------------------------------------
+
+def write_short_startup(folder, ready, current=-0.2):
+    time = np.linspace(0, 14e-6, 14001)
+    vpump = np.where(time < 3e-6, 2.8, 3.0 - 0.1 * (time > 8e-6) * (time < 9e-6))
+    write_wave(folder, "short_startup.dat", ["time", "v(vpump)", "v(xdut.ready)", "i(vsupply)"],
+               [time, vpump, ready(time) * vpump, np.full_like(time, current)])
+    (folder / "short_startup.txt").write_text("enable 1e-6\nstop 14e-6\nspan 2e-6\n")
+
+
+def short_startup_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short_startup"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+
+
+def test_short_startup_held_current_and_release(tmp_path, monkeypatch, capsys):
+    # READY rises 2 us after enable and stays; VPUMP dips to 2.9 V at 8 us
+    write_short_startup(tmp_path, lambda t: (t >= 3e-6) * 1.0)
+    out = short_startup_figures(tmp_path, monkeypatch, capsys)
+    assert out["current_ma"] == pytest.approx(200, abs=1e-6)
+    assert out["ready_rise_us"] == pytest.approx(2.0, abs=2e-3)
+    assert out["ready_falls"] == 0
+    assert out["ready_end"] == 1
+    assert out["vpump_min_v"] == pytest.approx(2.9, abs=1e-6)
+
+
+def test_short_startup_counts_falls(tmp_path, monkeypatch, capsys):
+    # READY drops at 6 us and again at 10 us after rising back: two falls
+    ready = lambda t: ((t >= 3e-6) & ~((t >= 6e-6) & (t < 7e-6)) & (t < 10e-6)) * 1.0
+    write_short_startup(tmp_path, ready)
+    out = short_startup_figures(tmp_path, monkeypatch, capsys)
+    assert out["ready_falls"] == 2
+    assert out["ready_end"] == 0
+
+
+def test_short_startup_without_release_fails(tmp_path, monkeypatch):
+    write_short_startup(tmp_path, lambda t: np.zeros_like(t))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short_startup"]) == 1
+
+
+def test_short_startup_missing_values_fail(tmp_path, monkeypatch):
+    write_short_startup(tmp_path, lambda t: (t >= 3e-6) * 1.0)
+    (tmp_path / "short_startup.txt").write_text("enable 1e-6\nstop 14e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["short_startup"]) == 1
