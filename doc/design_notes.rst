@@ -1290,7 +1290,9 @@ three sign-off runs and the datasheet check. The short, held-VIN and
 quiescent-at-1.98-V rows and the limit's planted fault are new there. The
 clean-clone run of ``.ci/run`` on commit 296e008, with the same circuits
 and benches and the machine otherwise idle, printed 94.4 CPU-minutes and
-2043 s of wall time, and passed.
+2043 s of wall time, and passed; that of commit 32dc02c, which changed only
+the post-processing of two benches, printed 99.3 CPU-minutes and 2125 s,
+and passed.
 
 .. table:: CPU time of each bench in the sign-off run
    :name: table-cpu

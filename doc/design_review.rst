@@ -252,7 +252,7 @@ one.
      - risk to landing on 2 cores
      - ``.ci/run`` prints its CPU time; decks shortened (finding 30)
      - ``.ci/run`` output; CPU table in the design notes
-     - 94.4 CPU-minutes and 2043 s of wall time for the whole ``.ci/run`` on a clean clone of 296e008, with the current limit and handover rows added; 139.4 CPU-minutes and 2974 s on a clean clone of 4b877fd, with the extracted core, three runs at a time; 132.2 for 704349f on the schematics. A run of the same decks an hour before, on a loaded machine, took 220.0 CPU-minutes, so the budget holds only in a quiet run (design notes 5)
+     - 99.3 CPU-minutes and 2125 s of wall time for the whole ``.ci/run`` on a clean clone of 32dc02c, with the current limit and handover rows added; 139.4 CPU-minutes and 2974 s on a clean clone of 4b877fd, with the extracted core, three runs at a time; 132.2 for 704349f on the schematics. A run of the same decks an hour before, on a loaded machine, took 220.0 CPU-minutes, so the budget holds only in a quiet run (design notes 5)
    * - 27
      - A cancelling capacitor the size of C_LS on the mirror's diode node costs 11 to 15 deg at crossover
      - breaks the no-load target
@@ -348,7 +348,7 @@ one.
      - risk to landing
      - Short and held-VIN benches of about 17 us, two VIN levels at two corners, the limit's fault on a one-run row
      - ``.ci/run``'s CPU line; the design notes' CPU table
-     - The short, held-VIN and quiescent rows and the limit's fault took about 15 CPU-minutes of the 87.1 that ``make check`` took on commit 60787ae; the clean-clone ``.ci/run`` of commit 296e008 printed 94.4 CPU-minutes and 2043 s (design notes 5)
+     - The short, held-VIN and quiescent rows and the limit's fault took about 15 CPU-minutes of the 87.1 that ``make check`` took on commit 60787ae; the clean-clone ``.ci/run`` of commit 32dc02c printed 99.3 CPU-minutes and 2125 s (design notes 5)
    * - 43
      - Sense loop, limit comparator and adaptive bias always on from VPUMP, 3 to 6 uA there, against 9 uA left at 1.98 V
      - breaks the quiescent limit at 1.98 V

@@ -130,8 +130,8 @@ with four recorded attempts (`doc/attempts/junction_*`): on the pump's
 first enabled cycles at 125 C, and on the first plate edges of a VIN ramp
 at ss_cold, a plate moves faster than its well for about a nanosecond
 (design notes, section 2.12). The clean-clone run of `.ci/run` on commit
-296e008 took 94.4 CPU-minutes and 2043 s of wall time on eight cores, three
-sign-off runs at a time; the CPU time of the same decks has moved by half
+32dc02c took 99.3 CPU-minutes and 2125 s of wall time on eight cores, three
+sign-off runs at a time (94.4 and 2043 s on 296e008, the same circuits); the CPU time of the same decks has moved by half
 between runs on this machine (design notes, section 5).
 
 A short of the output is held at 185 to 232 mA over the corners, with no
